@@ -1,0 +1,91 @@
+# ==============================================================================
+# Makefile    netlists, benches, trim and tests of ammonite-pipe
+# ==============================================================================
+
+SHELL       := /bin/bash
+ROOT        := $(abspath .)
+BUILD       := build
+XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+OSDI        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+MODELS      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+
+CELLS       := sample_switch mdac_caps csamp strongarm dac_switches vcmi_gen phase_gen
+NETLISTS    := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(wildcard xschem/*.sch))
+
+.PHONY: all netlists rtl venv spiceinit sim test check
+all: netlists rtl venv spiceinit
+
+# ------------------------------------------------------------------------------
+# Leaf netlists from xschem
+# ------------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top .subckt; it is restored so that the upper levels can include it
+$(BUILD)/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(BUILD)/xschem-home/.xschem
+	HOME=$(BUILD)/xschem-home xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	grep -q '^\.subckt $* ' $@
+
+# ------------------------------------------------------------------------------
+# Conversion logic for d_cosim
+# ------------------------------------------------------------------------------
+
+rtl: $(BUILD)/rtl/conv_ctrl.vvp
+
+$(BUILD)/rtl/conv_ctrl.vvp: rtl/conv_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Python for the measurements
+# ------------------------------------------------------------------------------
+
+venv: $(BUILD)/venv/.done
+
+$(BUILD)/venv/.done: requirements.txt
+	python3 -m venv $(BUILD)/venv
+	$(BUILD)/venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+test: venv netlists
+	$(BUILD)/venv/bin/python -m unittest discover -s tests -t . -v
+
+check: all
+	signoff run signoff/adc.toml
+
+# ------------------------------------------------------------------------------
+# ngspice start-up file for hand runs
+# ------------------------------------------------------------------------------
+
+spiceinit: $(BUILD)/spiceinit/.spiceinit
+
+$(BUILD)/spiceinit/.spiceinit:
+	@mkdir -p $(@D)
+	{ echo 'set num_threads=1'; echo 'set ng_nomodcheck'; echo 'set norefvalue'; \
+	  for f in $(OSDI)/*.osdi; do echo "osdi $$f"; done; \
+	  echo 'setcs sourcepath = ( $$sourcepath $(MODELS) )'; } > $@
+
+# One deck by hand, in its own run folder, at a locked corner:
+#   make sim DECK=benches/blocks/x.sp CORNER=ss_cold
+# The deck's typical model sections are swapped for the corner's, and the corner's
+# temperature and supply are appended, as signoff does with its own header.
+CORNER      ?= tt
+corner_tt      := tt typ typ 27 1.2
+corner_ss_cold := ss wcs wcs -40 1.08
+corner_ff_hot  := ff bcs bcs 85 1.32
+corner_words    = $(or $(corner_$(CORNER)),$(error unknown CORNER $(CORNER)))
+RUN_DIR         = $(ROOT)/$(BUILD)/run/$(basename $(notdir $(DECK)))-$(CORNER)
+
+sim: all
+	@test -n "$(DECK)" || { echo "DECK is not set"; exit 2; }
+	@mkdir -p $(RUN_DIR)
+	@set -- $(corner_words); \
+	sed -e "s|\$$ROOT|$(ROOT)|g" -e "s/mos_tt/mos_$$1/; s/res_typ/res_$$2/; s/cap_typ/cap_$$3/" \
+	    -e '/^\.end[[:space:]]*$$/d' $(DECK) > $(RUN_DIR)/deck.sp; \
+	printf '.temp %s\n.param vdd=%s\n.end\n' $$4 $$5 >> $(RUN_DIR)/deck.sp
+	cd $(RUN_DIR) && SPICE_USERINIT_DIR=$(ROOT)/$(BUILD)/spiceinit PDK=ihp-sg13g2 \
+	  ngspice -b deck.sp > run.log 2>&1; status=$$?; \
+	  grep -E '^[a-z_0-9]+ *= ' run.log | head -60; \
+	  grep -E '^(Error|ERROR)|Timestep too small|failed!' run.log | head -5; exit $$status

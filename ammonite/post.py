@@ -1,0 +1,182 @@
+# ==============================================================================
+# post.py    figures of the whole-ADC benches from their run folders
+# ==============================================================================
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import codes, residue, vcd
+
+SIGNALS = ["dclk", "valid", "dsample", *codes.BITS]
+
+
+def number(text):
+    """A SPICE-style time such as 85n or 1.2u."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    text = text.strip().lower()
+    if text and text[-1] in scales:
+        return float(text[:-1]) * scales[text[-1]]
+    return float(text)
+
+
+def waveform(path):
+    """(times, values) of a two-column file written by ngspice's wrdata."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if data.shape[1] != 2 or data.shape[0] < 2:
+        raise ValueError(f"{path}: expected two columns of time and value")
+    return data[:, 0], data[:, 1]
+
+
+def run_record(folder, extra=()):
+    changes = vcd.read(Path(folder) / "codes.vcd", [*SIGNALS, *extra])
+    return changes, codes.output_codes(changes)
+
+
+def sampled_inputs(folder, changes, start, count):
+    """Sampling instants of stage 1 from the start time on, and the source's differential input at each."""
+    instants = [time for time in vcd.edges(changes["dsample"], rising=False) if time >= start][:count]
+    if len(instants) < count:
+        raise ValueError(f"only {len(instants)} sampling edges after {start * 1e9:.1f} ns, {count} wanted")
+    times, values = waveform(Path(folder) / "input.txt")
+    return np.array(instants), codes.interpolate(times, values, instants)
+
+
+def valid_codes(outputs, instants):
+    found = codes.codes_for_samples(instants, outputs)
+    if not all(flag for _, flag in found):
+        late = [index for index, (_, flag) in enumerate(found) if not flag]
+        raise ValueError(f"{len(late)} samples are not flagged valid, the first is sample {late[0]}")
+    return np.array([code for code, _ in found])
+
+
+def ramp(folder, start, count):
+    changes, outputs = run_record(folder)
+    instants, vin = sampled_inputs(folder, changes, start, count)
+    figures = codes.ramp_figures(vin, valid_codes(outputs, instants))
+    return figures | {"samples": count}
+
+
+def supply(folder, start, count):
+    changes, outputs = run_record(folder)
+    instants, vin = sampled_inputs(folder, changes, start, count)
+    found = valid_codes(outputs, instants)
+    ideal = codes.ideal_code(vin)
+    return {"code_span_lsb": codes.code_span(found), "code_mean": float(np.mean(found)),
+            "max_error_lsb": int(np.max(np.abs(found - ideal)))}
+
+
+def wakeup(folder, settle_mv=2.0, window=20):
+    changes, outputs = run_record(folder, ["denable"])
+    rises = [edge for edge, _, _ in outputs]
+    enabled = [index for index, edge in enumerate(rises) if vcd.value_at(changes["denable"], edge) == "1"]
+    if not enabled:
+        raise ValueError("EN is never high at a rising clock edge")
+    start = enabled[0]
+
+    # first valid code
+    flagged = [index for index, (_, _, flag) in enumerate(outputs) if flag]
+    if not flagged:
+        raise ValueError("no code is ever flagged valid")
+    cycles = flagged[0] - start
+
+    # every flagged code against its sample
+    instants = vcd.edges(changes["dsample"], rising=False)
+    by_cycle = {codes.cycle_of(time, rises): time for time in instants if time >= rises[0]}
+    times, values = waveform(Path(folder) / "input.txt")
+    errors = []
+    for index in flagged:
+        sample = by_cycle.get(index - codes.LATENCY)
+        if sample is None:
+            raise ValueError(f"the code after edge {index} is flagged valid but no sample was taken for it")
+        ideal = codes.ideal_code(codes.interpolate(times, values, [sample]))[0]
+        errors.append(abs(outputs[index][1] - ideal))
+
+    # reset level read at each sampling edge after enable
+    vcmi_times, vcmi_values = waveform(Path(folder) / "vcmi.txt")
+    read = [time for time in instants if time > rises[start]]
+    levels = codes.interpolate(vcmi_times, vcmi_values, read)
+    bias = None
+    for first in range(len(levels) - window):
+        span = levels[first:first + window + 1]
+        if np.max(np.abs(span - levels[first + window])) <= settle_mv * 1e-3:
+            bias = first
+            break
+    if bias is None:
+        raise ValueError(f"the reset level never stays within {settle_mv} mV for {window} cycles")
+    return {"cycles": cycles, "error_lsb": int(max(errors)), "bias_cycles": bias + 1,
+            "valid_codes": len(flagged), "vcmi_mv": float(levels[bias + window] * 1e3)}
+
+
+def stage_gain(folder, start, inputs, hold_delay=3.0e-9):
+    """Held stage-1 residue of one input a cycle, from the first flip edge after start."""
+    changes = vcd.read(Path(folder) / "phases.vcd", ["dclk", "dsample", "dflip", "dhold"])
+    flips = [time for time in vcd.edges(changes["dflip"]) if time >= start][:len(inputs)]
+    if len(flips) < len(inputs):
+        raise ValueError(f"only {len(flips)} flip edges after {start * 1e9:.1f} ns, {len(inputs)} wanted")
+    holds = vcd.edges(changes["dhold"], rising=False)
+    samples = vcd.edges(changes["dsample"], rising=False)
+    times, values = waveform(Path(folder) / "residue.txt")
+    input_times, input_values = waveform(Path(folder) / "input.txt")
+    common_times, common_values = waveform(Path(folder) / "common.txt")
+
+    held, moves, drifts, commons = {}, [], {}, {}
+    for flip, wanted in zip(flips, inputs):
+        sample = max(time for time in samples if time < flip)
+        applied = float(codes.interpolate(input_times, input_values, [sample])[0])
+        if abs(applied - wanted) > 1e-3:
+            raise ValueError(f"the input sampled at {sample * 1e9:.2f} ns is {applied:.4f} V, not {wanted} V")
+        end = min(time for time in holds if time > flip)
+        begin = flip + hold_delay
+        if begin >= end:
+            raise ValueError(f"the hold after {flip * 1e9:.2f} ns ends before it begins")
+        held[wanted] = float(codes.interpolate(times, values, [end])[0])
+        commons[wanted] = float(codes.interpolate(common_times, common_values, [end])[0])
+        moves.append(residue.ringback(times, values, flip, begin))
+        drifts[wanted] = residue.drift(times, values, begin, end)
+
+    gains = residue.chord_gains({x: held[x] for x in held if -x in held})
+    figures = {"gain": residue.furthest(gains.values(), 2.0)}
+    figures |= {f"gain_{round(x * 1000)}mv": gain for x, gain in gains.items()}
+    smallest = min(x for x in held if x > 0 and -x in held)
+    figures["residue_offset_mv"] = 1000 * (held[smallest] + held[-smallest]) / 2
+    figures["ringback_mv"] = 1000 * max(moves)
+    if 0.3 not in drifts:
+        raise ValueError("no 0.3 V input for the hold drift")
+    figures["hold_drift_mv"] = 1000 * drifts[0.3]
+    figures["residue_cm_v"] = sum(commons.values()) / len(commons)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ammonite.post")
+    parser.add_argument("bench", choices=["ramp", "supply", "threshold", "wakeup", "stage_gain"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--from", dest="start", default="0")
+    parser.add_argument("--samples", type=int, default=128)
+    parser.add_argument("--inputs", default="-0.35,-0.15,-0.05,0.05,0.15,0.35,0.3")
+    args = parser.parse_args(argv)
+    if args.bench == "ramp":
+        figures = ramp(args.dir, number(args.start), args.samples)
+    elif args.bench in ("supply", "threshold"):
+        figures = supply(args.dir, number(args.start), args.samples)
+    elif args.bench == "stage_gain":
+        figures = stage_gain(args.dir, number(args.start), [float(word) for word in args.inputs.split(",")])
+    else:
+        figures = wakeup(args.dir)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,72 @@
+# ==============================================================================
+# residue.py    stage residue gain, ringback and hold drift
+# ==============================================================================
+
+import numpy as np
+
+VREF = 0.4
+
+
+def decision(vin, vref=VREF):
+    """Stage decision of an ideal 1.5-bit sub-ADC, thresholds at +-Vref/4."""
+    if abs(abs(vin) - vref / 4) < 1e-3:
+        raise ValueError(f"{vin} V is too near a threshold for a known decision")
+    return int(np.sign(vin)) if abs(vin) > vref / 4 else 0
+
+
+def chord_gains(residues, vref=VREF):
+    """{x: gain} for each input x > 0 held with -x, from {input: held residue}."""
+    gains = {}
+    for x in sorted(value for value in residues if value > 0):
+        if -x not in residues:
+            raise ValueError(f"input {x} V has no partner at {-x} V")
+        d = decision(x, vref)
+        gains[x] = (residues[x] - residues[-x] + 2 * d * vref) / (2 * x)
+    if not gains:
+        raise ValueError("no pair of inputs")
+    return gains
+
+
+def furthest(values, target):
+    """The value furthest from target; of two at equal distance, the first."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    return max(values, key=lambda value: abs(value - target))
+
+
+def first_peak(times, values, start, stop, tolerance=0.5e-3):
+    """Index of the first extremum after start: the first point that the waveform leaves by more than tolerance in the other direction."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    window = np.flatnonzero((times >= start) & (times <= stop))
+    if window.size < 3:
+        raise ValueError("too few points between start and stop")
+    span = values[window]
+    direction = np.sign(span[-1] - span[0])
+    if direction == 0:
+        raise ValueError("the waveform does not move")
+    best = 0
+    for index in range(1, span.size):
+        if direction * (span[index] - span[best]) > 0:
+            best = index
+        elif direction * (span[best] - span[index]) > tolerance:
+            break
+    return window[best]
+
+
+def ringback(times, values, start, stop):
+    """Largest movement after the first peak, up to stop (volts)."""
+    values = np.asarray(values, dtype=float)
+    peak = first_peak(times, values, start, stop)
+    after = (np.asarray(times) >= times[peak]) & (np.asarray(times) <= stop)
+    return float(np.max(np.abs(values[after] - values[peak])))
+
+
+def drift(times, values, start, stop):
+    """Largest movement from the value at start, up to stop (volts)."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    window = (times >= start) & (times <= stop)
+    if np.count_nonzero(window) < 2:
+        raise ValueError("too few points in the hold")
+    first = np.interp(start, times, values)
+    return float(np.max(np.abs(values[window] - first)))

@@ -1,0 +1,30 @@
+* ammonite-pipe power bench
+* ==============================================================================
+* power.sp    analog supply power at 100 MS/s
+* ==============================================================================
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.param vdd=1.2
+.include $ROOT/benches/fixture.spice
+.model conv_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conv_ctrl.vvp"]
+
+* Full-scale sine, 3 periods in the 32 measured conversions
+.param amplitude=0.39 frequency={3/320n}
+
+vsupply vsupply 0 {vdd}
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+venable enable_source 0 {vdd}
+vinput_p input_p_source 0 sin({input_cm} {amplitude/2} {frequency})
+vinput_n input_n_source 0 sin({input_cm} {-amplitude/2} {frequency})
+
+* the supply's own power, over 32 whole cycles after wake-up
+.meas tran analog_mw avg par('-1000*v(vsupply)*i(vsupply)') from=80n to=400n
+.meas tran peak_ma max par('-1000*i(vsupply)') from=80n to=400n
+
+.option method=gear reltol=1e-4
+.save v(vsupply) i(vsupply)
+.tran 20p 400n
+
+.end

@@ -1,0 +1,38 @@
+* ammonite-pipe ramp bench
+* ==============================================================================
+* ramp.sp    ramp conversion on transistors
+* ==============================================================================
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.param vdd=1.2
+.include $ROOT/benches/fixture.spice
+.model conv_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conv_ctrl.vvp"]
+
+* The ramp spans 128 sampling edges, the first in cycle 8, and runs 5 ns
+* past each end so that no sample falls on a corner of it.
+.param ramp_start=80.05n ramp_stop=1360.05n half_scale=0.2
+
+vsupply vsupply 0 {vdd}
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+venable enable_source 0 {vdd}
+vinput_p input_p_source 0 pwl(0 {input_cm-half_scale} {ramp_start} {input_cm-half_scale}
++ {ramp_stop} {input_cm+half_scale})
+vinput_n input_n_source 0 pwl(0 {input_cm+half_scale} {ramp_start} {input_cm+half_scale}
++ {ramp_stop} {input_cm-half_scale})
+
+* stage-1 residue in the hold of cycle 70, an analog figure beside the counts
+.meas tran residue1_mv find par('1000*(v(xadc.xcore.r1p)-v(xadc.xcore.r1n))') at=709.8n
+
+.option method=gear reltol=1e-4
+.save v(input_p_source) v(input_n_source) v(xadc.xcore.r1p) v(xadc.xcore.r1n)
+.tran 20p 1410n
+
+.control
+run
+wrdata input.txt v(input_p_source)-v(input_n_source)
+eprvcd dclk dsample valid dout5 dout4 dout3 dout2 dout1 dout0 > codes.vcd
+.endc
+
+.end

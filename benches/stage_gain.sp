@@ -1,0 +1,40 @@
+* ammonite-pipe stage-1 residue bench
+* ==============================================================================
+* stage_gain.sp    stage-1 residue over six inputs and a hold
+* ==============================================================================
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.param vdd=1.2
+.include $ROOT/benches/fixture.spice
+.model conv_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conv_ctrl.vvp"]
+
+* One input a cycle from cycle 8 on, each changed at the rising edge while
+* stage 1 tracks: -0.35, -0.15, -0.05, 0.05, 0.15, 0.35 and 0.3 V.
+vsupply vsupply 0 {vdd}
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+venable enable_source 0 {vdd}
+vinput_p input_p_source 0 pwl(0 0.425 90n 0.425 90.1n 0.525 100n 0.525 100.1n 0.575
++ 110n 0.575 110.1n 0.625 120n 0.625 120.1n 0.675 130n 0.675 130.1n 0.775 140n 0.775
++ 140.1n 0.75)
+vinput_n input_n_source 0 pwl(0 0.775 90n 0.775 90.1n 0.675 100n 0.675 100.1n 0.625
++ 110n 0.625 110.1n 0.575 120n 0.575 120.1n 0.525 130n 0.525 130.1n 0.425 140n 0.425
++ 140.1n 0.45)
+
+* flip and next-stage sampling edges of stage 1
+aphase [xadc.xcore.p2 xadc.xcore.p2e] [dflip dhold] probe_in
+
+.option method=gear reltol=1e-4
+.save v(input_p_source) v(input_n_source) v(xadc.xcore.r1p) v(xadc.xcore.r1n)
+.tran 10p 152n
+
+.control
+run
+wrdata input.txt v(input_p_source)-v(input_n_source)
+wrdata residue.txt v(xadc.xcore.r1p)-v(xadc.xcore.r1n)
+wrdata common.txt (v(xadc.xcore.r1p)+v(xadc.xcore.r1n))/2
+eprvcd dclk dsample dflip dhold > phases.vcd
+.endc
+
+.end

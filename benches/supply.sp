@@ -1,0 +1,35 @@
+* ammonite-pipe supply-rejection bench
+* ==============================================================================
+* supply.sp    DC conversion under a square supply ripple
+* ==============================================================================
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.param vdd=1.2
+.include $ROOT/benches/fixture.spice
+.model conv_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conv_ctrl.vvp"]
+
+* 24 mVpp at 7.3 MHz with 1 ns edges; 28 conversions cover two periods.
+* The input sits in the middle of code 55.
+.param ripple=24m ripple_period={1/7.3meg} dc_input=0.29375
+
+vsupply vsupply 0 pulse({vdd-ripple/2} {vdd+ripple/2} 40n 1n 1n {ripple_period/2-1n} {ripple_period})
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+venable enable_source 0 {vdd}
+vinput_p input_p_source 0 {input_cm+dc_input/2}
+vinput_n input_n_source 0 {input_cm-dc_input/2}
+
+.meas tran supply_pp pp v(VDDA) from=80n to=360n
+
+.option method=gear reltol=1e-4
+.save v(input_p_source) v(input_n_source) v(VDDA)
+.tran 20p 400n
+
+.control
+run
+wrdata input.txt v(input_p_source)-v(input_n_source)
+eprvcd dclk dsample valid dout5 dout4 dout3 dout2 dout1 dout0 > codes.vcd
+.endc
+
+.end

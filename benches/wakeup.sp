@@ -1,0 +1,34 @@
+* ammonite-pipe wake-up bench
+* ==============================================================================
+* wakeup.sp    supply ramp, enable, and disable mid-conversion
+* ==============================================================================
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.param vdd=1.2
+.include $ROOT/benches/fixture.spice
+.model conv_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conv_ctrl.vvp"]
+
+* VDDA ramps in 50 ns with EN low and the clock running; EN rises at 102 ns,
+* 30 cycles before it falls again in the middle of a conversion.
+.param amplitude=0.35 frequency=2.3meg
+
+vsupply vsupply 0 pwl(0 0 50n {vdd})
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+venable enable_source 0 pwl(0 0 102n 0 102.1n {vdd} 402n {vdd} 402.1n 0)
+vinput_p input_p_source 0 sin({input_cm} {amplitude/2} {frequency})
+vinput_n input_n_source 0 sin({input_cm} {-amplitude/2} {frequency})
+
+.option method=gear reltol=1e-4
+.save v(input_p_source) v(input_n_source) v(xadc.xcore.vcmi)
+.tran 20p 480n
+
+.control
+run
+wrdata input.txt v(input_p_source)-v(input_n_source)
+wrdata vcmi.txt v(xadc.xcore.vcmi)
+eprvcd dclk denable dsample valid dout5 dout4 dout3 dout2 dout1 dout0 > codes.vcd
+.endc
+
+.end
