@@ -61,7 +61,7 @@ check: all
 
 spiceinit: $(BUILD)/spiceinit/.spiceinit
 
-$(BUILD)/spiceinit/.spiceinit:
+$(BUILD)/spiceinit/.spiceinit: Makefile
 	@mkdir -p $(@D)
 	{ echo 'set num_threads=1'; echo 'set ng_nomodcheck'; echo 'set norefvalue'; \
 	  for f in $(OSDI)/*.osdi; do echo "osdi $$f"; done; \
@@ -89,3 +89,34 @@ sim: all
 	  ngspice -b deck.sp > run.log 2>&1; status=$$?; \
 	  grep -E '^[a-z_0-9]+ *= ' run.log | head -60; \
 	  grep -E '^(Error|ERROR)|Timestep too small|failed!' run.log | head -5; exit $$status
+
+# ------------------------------------------------------------------------------
+# Recorded runs, committed in doc/runs with their failures
+# ------------------------------------------------------------------------------
+
+RUNS := doc/runs
+.PHONY: record-stage-gain record-settle record-threshold record-ramp-time trim
+
+record-stage-gain: all
+	@mkdir -p $(RUNS)
+	signoff sim signoff/adc.toml stage_gain --corner tt,ss_cold,ff_hot 2>&1 | tee $(RUNS)/stage_gain_corners.txt
+
+record-settle: all
+	@mkdir -p $(RUNS)
+	$(MAKE) -s sim DECK=benches/blocks/sample_switch_settle.sp CORNER=ss_cold 2>&1 | tee $(RUNS)/sample_switch_settle_ss_cold.txt
+
+record-threshold: all
+	@mkdir -p $(RUNS)
+	signoff sim signoff/adc.toml threshold --corner tt,ss_cold 2>&1 | tee $(RUNS)/threshold.txt
+
+# CPU seconds of the ngspice run of one ramp at ss_cold, on one thread
+record-ramp-time: all
+	@mkdir -p $(RUNS)
+	signoff sim signoff/adc.toml ramp --corner ss_cold 2>&1 | tee $(RUNS)/ramp_time_ss_cold.txt
+	grep -h -E 'Total (analysis|elapsed) time|CPU time since last call' \
+	  $$(find build/signoff -path '*ramp*ss_cold*' -name run.log) | tee -a $(RUNS)/ramp_time_ss_cold.txt
+
+trim: all
+	@mkdir -p $(RUNS)
+	signoff sim signoff/adc.toml trim --corner tt 2>&1 | tee $(RUNS)/trim.txt
+	cp $$(ls -t $$(find build/signoff -path '*trim*' -name trim.spice) | head -1) spice/trim.spice

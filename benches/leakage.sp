@@ -21,7 +21,7 @@ vinput_n input_n_source 0 {input_cm-0.1}
 .meas tran clocked_ua avg par('-1e6*i(vsupply)') from=40n to=140n
 .meas tran idle_ua avg par('-1e6*i(vsupply)') from=360n to=560n
 
-.option method=gear reltol=1e-4
+.option method=gear
 .save i(vsupply)
 .tran 100p 560n
 

@@ -23,8 +23,8 @@ vinput_n input_n_source 0 sin({input_cm} {-amplitude/2} {frequency})
 .meas tran analog_mw avg par('-1000*v(vsupply)*i(vsupply)') from=80n to=400n
 .meas tran peak_ma max par('-1000*i(vsupply)') from=80n to=400n
 
-.option method=gear reltol=1e-4
+.option method=gear
 .save v(vsupply) i(vsupply)
-.tran 20p 400n
+.tran 100p 400n
 
 .end

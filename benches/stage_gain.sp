@@ -25,9 +25,9 @@ vinput_n input_n_source 0 pwl(0 0.775 90n 0.775 90.1n 0.675 100n 0.675 100.1n 0.
 * flip and next-stage sampling edges of stage 1
 aphase [xadc.xcore.p2 xadc.xcore.p2e] [dflip dhold] probe_in
 
-.option method=gear reltol=1e-4
+.option method=gear
 .save v(input_p_source) v(input_n_source) v(xadc.xcore.r1p) v(xadc.xcore.r1n)
-.tran 10p 152n
+.tran 100p 152n
 
 .control
 run

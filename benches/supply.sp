@@ -22,9 +22,9 @@ vinput_n input_n_source 0 {input_cm-dc_input/2}
 
 .meas tran supply_pp pp v(VDDA) from=80n to=360n
 
-.option method=gear reltol=1e-4
+.option method=gear
 .save v(input_p_source) v(input_n_source) v(VDDA)
-.tran 20p 400n
+.tran 100p 400n
 
 .control
 run

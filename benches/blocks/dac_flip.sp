@@ -20,14 +20,15 @@ vrefn refn_source 0 0.2
 rrefn refn_source VREFN 50
 
 * phases, decisions idle
-vflip FLIP 0 pulse(0 {vdd} 0.45n 100p 100p 5.9n 20n)
+vflip FLIP 0 pwl(0 0 0.45n 0 0.55n {vdd} 6.45n {vdd} 6.55n 0 10.45n 0 10.55n {vdd})
 vdl DL 0 0
 vup DUP 0 0
 vdown DDN 0 0
 
-* output held at VDDA until the flip, then stepped down every 0.5 ns
+* Output held at VDDA until the flip, then stepped down every 0.5 ns. The second
+* flip starts at the worst mid level to check the switch 0.4 ns after FLIP.
 vout OUTP 0 pwl(0 {vdd} 1.0n {vdd} 1.05n 1.1 1.5n 1.1 1.55n 1.0 2.0n 1.0 2.05n 0.9 2.5n 0.9 2.55n 0.8 3.0n 0.8
-+ 3.05n 0.7 3.5n 0.7 3.55n 0.6 4.0n 0.6 4.05n 0.5 4.5n 0.5 4.55n 0.4 5.0n 0.4 5.05n 0.3 6.0n 0.3)
++ 3.05n 0.7 3.5n 0.7 3.55n 0.6 4.0n 0.6 4.05n 0.5 4.5n 0.5 4.55n 0.4 5.0n 0.4 5.05n 0.3 6.0n 0.3 7.0n 0.3 7.5n 0.8)
 vdelta BPF OUTP 10m
 voutn OUTN 0 {vdd}
 cfn BNF 0 100f
@@ -42,8 +43,8 @@ cn2 BN2 0 25f
 cn3 BN3 0 25f
 cn4 BN4 0 25f
 
-.save v(OUTP) i(vdelta) v(xdac.boost_gate_p)
-.tran 5p 6.2n
+.save v(OUTP) i(vdelta) v(xdac.boost) v(FLIP)
+.tran 5p 11.0n
 
 * resistance at each level, from the 10 mV drop
 .meas tran resistance_vdd find par('0.01/abs(i(vdelta))') at=0.95n
@@ -56,6 +57,11 @@ cn4 BN4 0 25f
 .meas tran resistance_0v5 find par('0.01/abs(i(vdelta))') at=4.45n
 .meas tran resistance_0v4 find par('0.01/abs(i(vdelta))') at=4.95n
 .meas tran resistance_0v3 find par('0.01/abs(i(vdelta))') at=5.95n
-.meas tran boost_gate_0v3 find v(xdac.boost_gate_p) at=5.95n
-.meas tran boost_gate_vdd find v(xdac.boost_gate_p) at=0.95n
+.meas tran boost_gate_0v3 find v(xdac.boost) at=5.95n
+.meas tran boost_gate_vdd find v(xdac.boost) at=0.95n
+.meas tran boost_gate_early find v(xdac.boost) at=0.9n
+.meas tran boost_gate_peak max v(xdac.boost) from=0.5n to=6.4n
+
+* switch 0.4 ns after the second flip
+.meas tran resistance_early find par('0.01/abs(i(vdelta))') at=10.9n
 .end

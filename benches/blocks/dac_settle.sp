@@ -72,7 +72,7 @@ voutn outn_source 0 {vdd}
 routp outp_source OUTP 50
 routn outn_source OUTN 50
 
-.save v(BP1) v(BP2) v(BP3) v(BP4) v(BN1) v(BN2) v(BN3) v(BN4) v(VREFP) v(VREFN) v(DUP) v(DDN) v(DL) v(BPF) v(OUTP) v(xhi.up_raw) v(xhi.deadline)
+.save v(BP1) v(BP2) v(BP3) v(BP4) v(BN1) v(BN2) v(BN3) v(BN4) v(VREFP) v(VREFN) v(DUP) v(DDN) v(DL) v(BPF) v(OUTP) v(xhi.out_n) v(STB)
 .tran 5p 30n
 
 * decisions
@@ -82,9 +82,8 @@ routn outn_source OUTN 50
 .meas tran down_zero find v(DDN) at=19.5n
 .meas tran up_minus find v(DUP) at=29.5n
 .meas tran down_minus find v(DDN) at=29.5n
-.meas tran decision_delay trig v(DL) val={vdd/2} rise=1 targ v(DUP) val={vdd/2} rise=1
-.meas tran comparator_decision trig v(STB) val={vdd/2} rise=1 targ v(xhi.up_raw) val={vdd/2} rise=1
-.meas tran latch_clock trig v(DL) val={vdd/2} rise=1 targ v(xhi.deadline) val={vdd/2} rise=1
+.meas tran comparator_decision trig v(STB) val={vdd/2} rise=1 targ v(xhi.out_n) val={vdd/2} fall=1
+.meas tran decision_lead trig v(DUP) val={vdd/2} rise=1 targ v(DL) val={vdd/2} rise=1
 
 * settling to 1 mV of the reference node
 .meas tran settle_plus_bp1 when par('v(BP1)-v(VREFP)')=-1m cross=last from=5.6n to=9.6n

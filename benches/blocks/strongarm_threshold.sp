@@ -126,8 +126,8 @@ foreach offset -0.001 0 0.001
   alterparam vid_fl = $&m4
   reset
   save hi_up lo_up fh_up fz_up fl_up hi_down lo_down fh_down fz_down fl_down
-  save xhi.xcomparator.up_raw xlo.xcomparator.up_raw xfh.xcomparator.up_raw xfz.xcomparator.up_raw xfl.xcomparator.up_raw
-  save xhi.xcomparator.down_raw xlo.xcomparator.down_raw xfh.xcomparator.down_raw xfz.xcomparator.down_raw xfl.xcomparator.down_raw
+  save xhi.xcomparator.out_n xlo.xcomparator.out_n xfh.xcomparator.out_n xfz.xcomparator.out_n xfl.xcomparator.out_n
+  save xhi.xcomparator.out_p xlo.xcomparator.out_p xfh.xcomparator.out_p xfz.xcomparator.out_p xfl.xcomparator.out_p
   tran 10p 9.6n
   foreach name $names
     meas tran up_early find v({$name}_up) at=6.2n
@@ -145,10 +145,10 @@ foreach offset -0.001 0 0.001
       let decided = -1e-9
       if offset_value > 0
         let correct = up_late gt 0.5 & down_late lt 0.5
-        meas tran decided when v(x{$name}.xcomparator.up_raw)=0.6 rise=1
+        meas tran decided when v(x{$name}.xcomparator.out_n)=0.6 fall=1
       else
         let correct = down_late gt 0.5 & up_late lt 0.5
-        meas tran decided when v(x{$name}.xcomparator.down_raw)=0.6 rise=1
+        meas tran decided when v(x{$name}.xcomparator.out_p)=0.6 fall=1
       end
       let decision_ps = 1e12 * (decided - 5.0e-9)
       echo "correct_{$side}_{$name} = $&correct"
