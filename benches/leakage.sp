@@ -18,8 +18,10 @@ venable enable_source 0 pwl(0 {vdd} 150n {vdd} 150.1n 0)
 vinput_p input_p_source 0 {input_cm+0.1}
 vinput_n input_n_source 0 {input_cm-0.1}
 
-.meas tran clocked_ua avg par('-1e6*i(vsupply)') from=40n to=140n
-.meas tran idle_ua avg par('-1e6*i(vsupply)') from=360n to=560n
+.meas tran clocked_current avg i(vsupply) from=40n to=140n
+.meas tran idle_current avg i(vsupply) from=360n to=560n
+.meas tran clocked_ua param='-1e6*clocked_current'
+.meas tran idle_ua param='-1e6*idle_current'
 
 .option method=gear
 .save i(vsupply)

@@ -19,12 +19,14 @@ venable enable_source 0 {vdd}
 vinput_p input_p_source 0 sin({input_cm} {amplitude/2} {frequency})
 vinput_n input_n_source 0 sin({input_cm} {-amplitude/2} {frequency})
 
-* the supply's own power, over 32 whole cycles after wake-up
-.meas tran analog_mw avg par('-1000*v(vsupply)*i(vsupply)') from=80n to=400n
-.meas tran peak_ma max par('-1000*i(vsupply)') from=80n to=400n
+* supply power over 32 whole cycles after wake-up
+.meas tran supply_current avg i(vsupply) from=80n to=400n
+.meas tran least_current min i(vsupply) from=80n to=400n
+.meas tran analog_mw param='-1000*vdd*supply_current'
+.meas tran peak_ma param='-1000*least_current'
 
 .option method=gear
-.save v(vsupply) i(vsupply)
+.save i(vsupply)
 .tran 100p 400n
 
 .end

@@ -25,45 +25,79 @@ Residue amplifier and reset level
    stage's load. It was widened to 10 um.
 5. **Reset level sagging, with 0.2 to 1 V of ripple.** The replica diode in
    vcmi_gen conducted hard while the top plates lifted VCMI at each reset.
-   A larger hold capacitor only reduced it; the block is being redesigned.
+   A larger hold capacitor only reduced it, and a packet refilled only in
+   the gap between the phases left the odd and even levels 0.12 V apart.
+   The block was redesigned around a stiff hold capacitance.
+6. **Residue collapsing to ground in the real stage.** With the top plates
+   starting near 0.78 V instead of the 1.03 V of the ideal-switch bench, the
+   input pair discharged X too slowly while the second pair drained both
+   outputs through its resistor tail. The falling outputs pulled the top
+   plates down through Cf and turned the first stage off, a common-mode
+   positive feedback with nothing to limit the charge. The negative top
+   plates of the next stage then turned on its open top switches and
+   dragged VCMI below ground, so the converter never recovered. A 3 pF tail
+   capacitor now limits the charge of the second stage. The tail capacitor,
+   not the resistor, then sets the common mode, so the trim lost its
+   authority, and at VCMI = 0.5 V the top plates still reach 0.15 V; open.
+7. **Stage gain 1.69 at +-50 mV and 2.08 at +-150 mV.** The cause is not
+   found; open.
 
 Comparators and reference switches
 ==================================
 
-6. **Comparator thresholds more than 25 mV too large.** The input pull-down
+8. **Comparator thresholds more than 25 mV too large.** The input pull-down
    sat behind a four-gate break-before-make chain, so the latch decided
    before the charge transfer had ended. The pull-down was moved to one
    strong inverter of TRK and the internal strobe delayed by four
    inverters.
-7. **Threshold capacitor still at 0.25 V at the strobe.** Its 0.3 um
+9. **Threshold capacitor still at 0.25 V at the strobe.** Its 0.3 um
    transmission gates were slow and gated one stage late. They were widened
    to 1 um and driven from TRK directly.
-8. **No operating point for the DAC bench at ss_cold.** The boosted gate of
-   the flip switch floats at DC. The bench sets rshunt to 1e12 ohm.
-9. **Cs bottom plates settling in 0.7 to 0.8 ns at tt, against 0.4 ns.**
-   Open; the delay from the deadline to the switch gates is being reworked.
+10. **No operating point for the DAC bench at ss_cold.** The boosted gate of
+    the flip switch floats at DC. The bench sets rshunt to 1e12 ohm.
+11. **Cs bottom plates settling in 0.7 to 0.8 ns at tt, against 0.4 ns.**
+    Even the units whose switches see no decision waited for a four-inverter
+    chain on DL and weak gate drivers. Every switch gate is now one to three
+    stages from DL, which gives 0.33 ns at tt and 0.47 ns at ss_cold.
+12. **Comparator too slow near threshold at ss_cold.** With less than about
+    25 mV of overdrive the latch output is not past the deadline latch's
+    trip point when DL rises, so such inputs read as undecided. Redundancy
+    absorbs this at the stage thresholds; the flash is exposed; open.
+13. **Systematic threshold error of +-11 mV at tt in the lean comparator.**
+    It appears only while one Cth bottom sits at VREFP during the decision;
+    open, inside the 20 mV allowance.
 
 Sampling switch and phase generator
 ===================================
 
-10. **Sampling time constant 0.20 ns at ss_cold.** The 97 fF bootstrap
+14. **Sampling time constant 0.20 ns at ss_cold.** The 97 fF bootstrap
     capacitor reached only 80 % of the boost against the gate load. It was
     raised to 150 fF and the NMOS widened, giving 0.136 ns.
-11. **Deadline and release 1.8 and 3.0 ns after the flip.** Long chains of
+15. **Deadline and release 1.8 and 3.0 ns after the flip.** Long chains of
     long-channel gates made the delays. Minimum-length pairs were used and
     the deadline taken from the first pair.
-12. **Phase generator leaking 328 nA at ff_hot.** The output-driver PMOS at
+16. **Phase generator leaking 328 nA at ff_hot.** The output-driver PMOS at
     L = 0.13 um leak about 4 nA/um. They were lengthened to 0.18 um, which
-    gave 178 nA, still above the share of the budget; open.
+    gave 178 nA; the lean version leaks 228 nA, still above its share; open.
+17. **Enable register stuck.** Keepers as strong as the pass gate held the
+    slave at 0.46 V, so the phases ran while disabled. The keepers were
+    made weak (0.3/2 um).
+18. **Deadline falling only 0.02 ns before the next track phase.** The DAC
+    would briefly short the input to a reference. Faster reset devices give
+    0.17 ns at tt. The non-overlap of the lean generator is 0.068 ns at
+    ff_hot, below 0.08 ns; open.
+19. **Plain transmission gate as the top-plate switch.** At ss_cold it
+    measures 2.9 to 9.2 kohm between 0.5 and 0.6 V. The top switch keeps
+    its own bootstrap.
 
 Conversion logic and simulation
 ===============================
 
-13. **Valid flag one cycle early in d_cosim.** An adc_bridge with separate
+20. **Valid flag one cycle early in d_cosim.** An adc_bridge with separate
     low and high thresholds passes each early clock edge through an unknown
     state, and Verilog counts 1 to x and x to 0 as two edges. The bridges
     use one threshold.
-14. **Whole-ADC transient far too slow.** The first cut had about 1,870 PSP
+21. **Whole-ADC transient far too slow.** The first cut had about 1,870 PSP
     transistors and needed about 9 s of CPU per simulated ns, so one ramp
-    would run for hours. The blocks instantiated many times are being made
-    leaner; open.
+    would run for hours. The blocks instantiated many times were made lean
+    (about 1,000 transistors in all); a ramp still takes over an hour.

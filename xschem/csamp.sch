@@ -146,7 +146,7 @@ C {lab_pin.sym} 1200 380 0 1 {name=l86 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=M6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l87 lab=trim}
 C {lab_pin.sym} 580 500 0 0 {name=l88 lab=ampd}
-C {lab_pin.sym} 620 530 0 1 {name=l89 lab=VSSA}
+C {lab_pin.sym} 620 530 0 1 {name=l89 lab=tailcap}
 C {lab_pin.sym} 620 500 0 1 {name=l90 lab=VSSA}
 T {tail switch} 640 450 0 0 0.2 0.2 {}
 T {wire loads} 1400 -330 0 0 0.3 0.3 {}
@@ -166,7 +166,18 @@ C {lab_pin.sym} 1700 -170 0 0 {name=l98 lab=VSSA}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CX model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l99 lab=X}
 C {lab_pin.sym} 1400 30 0 0 {name=l100 lab=VSSA}
-T {75 fF, freeze at the first peak} 1440 -50 0 0 0.2 0.2 {}
+T {75 fF, freeze near the first peak} 1440 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1550 0 0 0 {name=CY model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1550 -30 0 0 {name=l101 lab=Y}
 C {lab_pin.sym} 1550 30 0 0 {name=l102 lab=VSSA}
+T {tail charge limit} 800 450 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 800 550 0 0 {name=CT model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 520 0 0 {name=l103 lab=tailcap}
+C {lab_pin.sym} 800 580 0 0 {name=l104 lab=VSSA}
+T {3 pF bounds the charge the second stage can pull} 840 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 550 0 0 {name=MR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 520 0 1 {name=l105 lab=tailcap}
+C {lab_pin.sym} 980 550 0 0 {name=l106 lab=ampb}
+C {lab_pin.sym} 1020 580 0 1 {name=l107 lab=VSSA}
+C {lab_pin.sym} 1020 550 0 1 {name=l108 lab=VSSA}
+T {empties CT in precharge} 1040 500 0 0 0.2 0.2 {}
