@@ -119,11 +119,12 @@ def wakeup(folder, settle_mv=2.0, window=20):
 
 def stage_gain(folder, start, inputs, hold_delay=3.0e-9):
     """Held stage-1 residue of one input a cycle, from the first flip edge after start."""
-    changes = vcd.read(Path(folder) / "phases.vcd", ["dclk", "dsample", "dflip", "dhold"])
+    changes = vcd.read(Path(folder) / "phases.vcd", ["dclk", "dsample", "dflip", "drelease", "dhold"])
     flips = [time for time in vcd.edges(changes["dflip"]) if time >= start][:len(inputs)]
     if len(flips) < len(inputs):
         raise ValueError(f"only {len(flips)} flip edges after {start * 1e9:.1f} ns, {len(inputs)} wanted")
     holds = vcd.edges(changes["dhold"], rising=False)
+    releases = vcd.edges(changes["drelease"])
     samples = vcd.edges(changes["dsample"], rising=False)
     times, values = waveform(Path(folder) / "residue.txt")
     input_times, input_values = waveform(Path(folder) / "input.txt")
@@ -141,7 +142,9 @@ def stage_gain(folder, start, inputs, hold_delay=3.0e-9):
             raise ValueError(f"the hold after {flip * 1e9:.2f} ns ends before it begins")
         held[wanted] = float(codes.interpolate(times, values, [end])[0])
         commons[wanted] = float(codes.interpolate(common_times, common_values, [end])[0])
-        moves.append(residue.ringback(times, values, flip, begin))
+        # the flip itself kicks the precharged outputs, so the first peak is sought from the release on
+        release = min(time for time in releases if time > flip)
+        moves.append(residue.ringback(times, values, release, begin))
         drifts[wanted] = residue.drift(times, values, begin, end)
 
     gains = residue.chord_gains({x: held[x] for x in held if -x in held})

@@ -23,7 +23,9 @@ vinput_n input_n_source 0 {input_cm-0.1}
 .meas tran clocked_ua param='-1e6*clocked_current'
 .meas tran idle_ua param='-1e6*idle_current'
 
-.option method=gear
+* Boosted gates and dynamic latches float at DC, so rshunt gives the
+* operating point a path to ground.
+.option method=gear rshunt=1e12
 .save i(vsupply)
 .tran 100p 560n
 

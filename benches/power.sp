@@ -25,7 +25,9 @@ vinput_n input_n_source 0 sin({input_cm} {-amplitude/2} {frequency})
 .meas tran analog_mw param='-1000*vdd*supply_current'
 .meas tran peak_ma param='-1000*least_current'
 
-.option method=gear
+* Boosted gates and dynamic latches float at DC, so rshunt gives the
+* operating point a path to ground.
+.option method=gear rshunt=1e12
 .save i(vsupply)
 .tran 100p 400n
 

@@ -25,7 +25,9 @@ vinput_n input_n_source 0 pwl(0 {input_cm+half_scale} {ramp_start} {input_cm+hal
 * stage-1 residue in the hold of cycle 70, an analog figure beside the counts
 .meas tran residue1_mv find par('1000*(v(xadc.xcore.r1p)-v(xadc.xcore.r1n))') at=709.8n
 
-.option method=gear
+* Boosted gates and dynamic latches float at DC, so rshunt gives the
+* operating point a path to ground.
+.option method=gear rshunt=1e12
 .save v(input_p_source) v(input_n_source) v(xadc.xcore.r1p) v(xadc.xcore.r1n)
 .tran 100p 1410n
 

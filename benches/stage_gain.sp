@@ -22,10 +22,12 @@ vinput_n input_n_source 0 pwl(0 0.775 90n 0.775 90.1n 0.675 100n 0.675 100.1n 0.
 + 110n 0.625 110.1n 0.575 120n 0.575 120.1n 0.525 130n 0.525 130.1n 0.425 140n 0.425
 + 140.1n 0.45)
 
-* flip and next-stage sampling edges of stage 1
-aphase [xadc.xcore.p2 xadc.xcore.p2e] [dflip dhold] probe_in
+* flip, amplifier release and next-stage sampling edges of stage 1
+aphase [xadc.xcore.p2 xadc.xcore.amp1 xadc.xcore.p2e] [dflip drelease dhold] probe_in
 
-.option method=gear
+* Boosted gates and dynamic latches float at DC, so rshunt gives the
+* operating point a path to ground.
+.option method=gear rshunt=1e12
 .save v(input_p_source) v(input_n_source) v(xadc.xcore.r1p) v(xadc.xcore.r1n)
 .tran 100p 152n
 
@@ -34,7 +36,7 @@ run
 wrdata input.txt v(input_p_source)-v(input_n_source)
 wrdata residue.txt v(xadc.xcore.r1p)-v(xadc.xcore.r1n)
 wrdata common.txt (v(xadc.xcore.r1p)+v(xadc.xcore.r1n))/2
-eprvcd dclk dsample dflip dhold > phases.vcd
+eprvcd dclk dsample dflip drelease dhold > phases.vcd
 .endc
 
 .end

@@ -22,7 +22,9 @@ vinput_n input_n_source 0 {input_cm-dc_input/2}
 
 .meas tran supply_pp pp v(VDDA) from=80n to=360n
 
-.option method=gear
+* Boosted gates and dynamic latches float at DC, so rshunt gives the
+* operating point a path to ground.
+.option method=gear rshunt=1e12
 .save v(input_p_source) v(input_n_source) v(VDDA)
 .tran 100p 400n
 

@@ -20,7 +20,9 @@ vinput_p input_p_source 0 pwl(0 0.64995 90n 0.64995 90.1n 0.65 100n 0.65 100.1n 
 vinput_n input_n_source 0 pwl(0 0.55005 90n 0.55005 90.1n 0.55 100n 0.55 100.1n 0.54995
 + 110n 0.54995 110.1n 0.64995 120n 0.64995 120.1n 0.65 130n 0.65 130.1n 0.65005)
 
-.option method=gear
+* Boosted gates and dynamic latches float at DC, so rshunt gives the
+* operating point a path to ground.
+.option method=gear rshunt=1e12
 .save v(input_p_source) v(input_n_source)
 .tran 100p 180n
 

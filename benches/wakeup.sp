@@ -20,7 +20,9 @@ venable enable_source 0 pwl(0 0 102n 0 102.1n {vdd} 402n {vdd} 402.1n 0)
 vinput_p input_p_source 0 sin({input_cm} {amplitude/2} {frequency})
 vinput_n input_n_source 0 sin({input_cm} {-amplitude/2} {frequency})
 
-.option method=gear
+* Boosted gates and dynamic latches float at DC, so rshunt gives the
+* operating point a path to ground.
+.option method=gear rshunt=1e12
 .save v(input_p_source) v(input_n_source) v(xadc.xcore.vcmi)
 .tran 100p 480n
 

@@ -101,3 +101,13 @@ Conversion logic and simulation
     transistors and needed about 9 s of CPU per simulated ns, so one ramp
     would run for hours. The blocks instantiated many times were made lean
     (about 1,000 transistors in all); a ramp still takes over an hour.
+22. **VDDA at 1.42 V and 217 mA flowing back into the supply.** The logic
+    nodes behind the adc_bridge were named like their analog sources (d1up
+    beside D1UP), and SPICE names ignore case, so each bridge drove its own
+    input. The logic nodes were renamed.
+23. **No decoupling on the references.** The references come through the
+    bench's 50 ohm, and every DAC step of four stages and eleven comparator
+    threshold moves drew on them directly. 22 pF of MIM now sits on each.
+24. **No operating point at ss_cold.** Boosted gates and dynamic latches
+    float at DC, and the operating point failed with "timestep too small".
+    The whole-ADC benches set rshunt to 1e12 ohm.

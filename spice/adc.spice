@@ -20,13 +20,17 @@ xcore VINP VINN VREFP VREFN CLK EN
 
 * analog to logic levels
 * One threshold, so that no edge passes through an unknown state, which
-* Verilog would count as a second edge.
+* Verilog would count as a second edge. The logic nodes carry their own
+* names because SPICE names ignore case, and a logic node spelt like its
+* analog source would be the same node.
 aread [CLK ENR D1UP D1DN D2UP D2DN D3UP D3DN D4UP D4DN FLOW FMID FHIGH]
-+ [dclk denable d1up d1dn d2up d2dn d3up d3dn d4up d4dn flow fmid fhigh] logic_in
++ [clock_bit enable_bit d1up_bit d1dn_bit d2up_bit d2dn_bit d3up_bit d3dn_bit d4up_bit d4dn_bit
++ flow_bit fmid_bit fhigh_bit] logic_in
 .model logic_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 
 * conversion control
-alogic [dclk denable d1up d1dn d2up d2dn d3up d3dn d4up d4dn flow fmid fhigh]
+alogic [clock_bit enable_bit d1up_bit d1dn_bit d2up_bit d2dn_bit d3up_bit d3dn_bit d4up_bit d4dn_bit
++ flow_bit fmid_bit fhigh_bit]
 + [DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID] conv_ctrl_logic
 
 .ends adc

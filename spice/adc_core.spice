@@ -25,7 +25,11 @@ xstage4 R3P R3N R4P R4N VCMI VREFP VREFN P2 P2E P1 STB2 DL2 AMP2
 + TRIM4_0 TRIM4_1 TRIM4_2 TRIM4_3 D4UP D4DN VDDA VSSA stage
 xflash  R4P R4N VCMI VREFP VREFN P1 P1E STB1 DL1 FLOW FMID FHIGH VDDA VSSA flash
 
-* VDDA decoupling, 22 pF of MIM
-xdecouple VDDA VSSA cap_cmim w=70u l=70u m=3
+* supply and reference decoupling, 22 pF of MIM each
+* The references come through the bench's 50 ohm, and each DAC step draws up
+* to 0.1 pC from them while the amplifiers run.
+xdecouple   VDDA  VSSA cap_cmim w=70u l=70u m=3
+xdecouple_p VREFP VSSA cap_cmim w=70u l=70u m=3
+xdecouple_n VREFN VSSA cap_cmim w=70u l=70u m=3
 
 .ends adc_core
