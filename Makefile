@@ -112,7 +112,7 @@ record-threshold: all
 # CPU seconds of the ngspice run of one ramp at ss_cold, on one thread
 record-ramp-time: all
 	@mkdir -p $(RUNS)
-	signoff sim signoff/adc.toml ramp --corner ss_cold 2>&1 | tee $(RUNS)/ramp_time_ss_cold.txt
+	signoff sim signoff/adc.toml ramp --corner ss_cold --samples 0 2>&1 | tee $(RUNS)/ramp_time_ss_cold.txt
 	grep -h -E 'Total (analysis|elapsed) time|CPU time since last call' \
 	  $$(find build/signoff -path '*ramp*ss_cold*' -name run.log) | tee -a $(RUNS)/ramp_time_ss_cold.txt
 

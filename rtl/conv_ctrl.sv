@@ -38,10 +38,11 @@ module conv_ctrl #(
     logic signed [2:0] stage1_pair, stage2_pair, stage3_pair;
     logic signed [2:0] stage1_last, stage2_last, stage3_last, stage4_last;
 
-    // Enable history, sampled mid-cycle
-    logic [2:0] enabled;
-    logic [2:0] settle_count;
-    logic       settled_0, settled_1, settled_2;
+    // Enable history, sampled mid-cycle. A shift register rather than a
+    // counter, so that it reaches known values by itself after power-up with
+    // EN already high.
+    localparam int HISTORY = SETTLE + 3;
+    logic [HISTORY-1:0] enabled;
 
     logic signed [7:0] sum;
     logic [1:0]        flash;
@@ -69,10 +70,6 @@ module conv_ctrl #(
             stage3_last  <= '0;
             stage4_last  <= '0;
             enabled      <= '0;
-            settle_count <= '0;
-            settled_0    <= 1'b0;
-            settled_1    <= 1'b0;
-            settled_2    <= 1'b0;
         end else begin
             stage1_fall  <= stage1_rise;
             stage2_fall  <= step(d2_up, d2_down);
@@ -80,11 +77,7 @@ module conv_ctrl #(
             stage2_last  <= stage2_pair;
             stage3_last  <= stage3_pair;
             stage4_last  <= step(d4_up, d4_down);
-            enabled      <= {enabled[1:0], 1'b1};
-            settle_count <= (settle_count == 3'd7) ? settle_count : settle_count + 3'd1;
-            settled_0    <= (settle_count >= 3'(SETTLE));
-            settled_1    <= settled_0;
-            settled_2    <= settled_1;
+            enabled      <= {enabled[HISTORY-2:0], 1'b1};
         end
     end
 
@@ -99,7 +92,7 @@ module conv_ctrl #(
             valid <= 1'b0;
         end else begin
             dout  <= (sum < 0) ? 6'd0 : (sum > 63) ? 6'd63 : 6'(sum);
-            valid <= &enabled && settled_2;
+            valid <= &enabled;
         end
     end
 

@@ -21,7 +21,25 @@ differential at a 0.6 V input common mode (1 LSB = 12.5 mV).
 
 RESULTS_TABLE
 
-## 2. Set-up and use
+## 2. Blocks
+
+Each leaf block is one xschem schematic in `xschem/`, and the upper levels
+are hand-written SPICE in `spice/`. Every device is an sg13_lv MOS, a
+cap_cmim or an rppd of the kit.
+
+| Block | Kind | Content |
+|---|---|---|
+| `sample_switch` | xschem | Bootstrapped bottom-plate switches and the top-plate reset switch, one per side |
+| `mdac_caps` | xschem | Cs = Cf = 4 units of 25 fF per side, common-centroid with dummies |
+| `csamp` | xschem | Two-stage charge-steering amplifier with a charge-limited second stage and a 4-bit rppd tail trim |
+| `strongarm` | xschem | StrongARM latch on its own sampling capacitors, threshold by capacitor ratio, deadline latch |
+| `dac_switches` | xschem | Reference switches, their decision gates and the bootstrapped Cf flip switch |
+| `vcmi_gen` | xschem | Clocked replica of the input pair driving the top-plate reset level |
+| `phase_gen` | xschem | Non-overlapping phases, strobes, deadlines, amplifier releases and the EN register |
+| `stage`, `flash`, `adc_core`, `adc` | SPICE | One stage, the 2-bit flash, the analog core with decoupling, and the macro top with the logic in d_cosim |
+| `conv_ctrl` | SystemVerilog | Decision capture on both clock edges, alignment, addition and VALID |
+
+## 3. Set-up and use
 
 The project needs the machine's EDA set on PATH (xschem, ngspice with
 d_cosim and Icarus Verilog, iverilog), the IHP SG13G2 kit under PDK_ROOT,
