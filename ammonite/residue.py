@@ -36,7 +36,7 @@ def furthest(values, target):
 
 
 def first_peak(times, values, start, stop, tolerance=0.5e-3):
-    """Index of the first extremum after start: the first point that the waveform leaves by more than tolerance in the other direction."""
+    """Index of the first extremum after start: once the waveform has covered half of its net movement, the first point that it leaves by more than tolerance in the other direction."""
     times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
     window = np.flatnonzero((times >= start) & (times <= stop))
     if window.size < 3:
@@ -45,8 +45,11 @@ def first_peak(times, values, start, stop, tolerance=0.5e-3):
     direction = np.sign(span[-1] - span[0])
     if direction == 0:
         raise ValueError("the waveform does not move")
-    best = 0
-    for index in range(1, span.size):
+
+    # A kick at the start, against the main direction, is not the peak.
+    moved = np.flatnonzero(direction * (span - span[0]) >= abs(span[-1] - span[0]) / 2)
+    best = int(moved[0])
+    for index in range(best + 1, span.size):
         if direction * (span[index] - span[best]) > 0:
             best = index
         elif direction * (span[best] - span[index]) > tolerance:

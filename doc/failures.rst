@@ -111,3 +111,17 @@ Conversion logic and simulation
 24. **No operating point at ss_cold.** Boosted gates and dynamic latches
     float at DC, and the operating point failed with "timestep too small".
     The whole-ADC benches set rshunt to 1e12 ohm.
+25. **VALID never high when EN is high from power-up.** The settle counter of
+    conv_ctrl was cleared only by EN low, so it started unknown and stayed
+    unknown. It was replaced by a shift register of EN samples, which fills
+    with known values by itself within seven cycles.
+26. **Reset level with a bias current while clocked.** The present vcmi_gen
+    is a clocked flipped follower whose replica and fold branches conduct
+    whenever a phase is high, about 40 uA at tt, so its power does not
+    scale with the clock rate as the plan wants. It is off when the clock
+    stops. A charge-based generator is open.
+27. **Stability figure read from the flip kick.** The first ringback
+    measure took the kick of the flip, against the main direction, as the
+    first peak and reported the whole swing. The peak is now sought once
+    the residue has covered half of its movement, from the amplifier
+    release on.

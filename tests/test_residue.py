@@ -73,6 +73,11 @@ class WaveformTest(unittest.TestCase):
     def test_no_ringback_when_frozen(self):
         self.assertAlmostEqual(residue.ringback(self.times, self.ringing(0.2, 0.2), 0, 3e-9), 0.0, places=9)
 
+    def test_kick_before_the_rise_is_not_the_peak(self):
+        values = self.ringing(0.21, 0.2)
+        values[(self.times > 0.05e-9) & (self.times < 0.15e-9)] = -0.003
+        self.assertAlmostEqual(residue.ringback(self.times, values, 0, 3e-9), 0.01, places=6)
+
     def test_drift_known(self):
         values = 0.2 + 0.004 * self.times / 3e-9
         self.assertAlmostEqual(residue.drift(self.times, values, 1e-9, 2.5e-9), 0.002, places=6)

@@ -19,7 +19,35 @@ differential at a 0.6 V input common mode (1 LSB = 12.5 mV).
 
 ## 1. Results
 
-RESULTS_TABLE
+All figures below are from the schematic, simulated on transistors in
+ngspice with the logic in d_cosim; no layout is drawn yet and there is no
+model yet. Each figure names the run that made it. A row listed in
+signoff/pending is not met.
+
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| conversion_tt | at most 1 LSB | RAMP_TT_ERROR | tt | `signoff sim signoff/adc.toml ramp --corner tt --samples 0` |
+| monotonic_tt | 0 reversals | RAMP_TT_REVERSALS | tt | same run |
+| residue_gain | 1.92 to 2.08 | 1.70 / 3.47 / 1.91 | tt / ss_cold / ff_hot | `make record-stage-gain` (doc/runs/stage_gain_corners.txt) |
+| hold_drift | at most 12.5 mV | 0.62 / 1.53 / 0.96 mV | tt / ss_cold / ff_hot | same run |
+| stability | at most 12.5 mV | 0 / 0.81 / 0 mV | tt / ss_cold / ff_hot | same run |
+| stage1_noise (stretch, estimate from .noise of the sampling network) | none | 344 / 213 / 350 uV | tt / ss_cold / ff_hot | `signoff sim signoff/adc.toml noise --corner tt,ss_cold,ff_hot` (doc/runs/noise.txt) |
+| supply_rejection | at most 1 LSB | SUPPLY_SPAN | tt / ss_cold / ff_hot | `signoff sim signoff/adc.toml supply --corner tt,ss_cold,ff_hot` |
+| power | below 1 mW | 1.02 mW | tt | `signoff sim signoff/adc.toml power --corner tt` (doc/runs/power.txt) |
+| power_down | below 2 uA | 31.8 uA | ff_hot | `signoff sim signoff/adc.toml leakage --corner ff_hot` (doc/runs/leakage.txt) |
+| wakeup | at most 8 cycles | 7 cycles | tt | `signoff sim signoff/adc.toml wakeup --corner tt` (doc/runs/wakeup.txt) |
+| startup | at most 5 cycles | 10 cycles | tt | same run |
+| wakeup_code | at most 1 LSB | 2 LSB | tt | same run |
+| sndr, missing_codes, model_agreement | | not built | | |
+| logic_bench, logic_reset, slack_slow, slack_fast, route_violations | | not built | | |
+
+The recorded design runs gave the following. The sampling switch settles
+with a worst time constant of 0.130 ns and a settling error of 0.043 mV at
+ss_cold (`make record-settle`). With the stage-1 input at each comparator
+threshold and 0.1 mV either side, the code error is at most 1 LSB at tt and
+5 LSB at ss_cold (`make record-threshold`). RAMP_TIME_SENTENCE
+
+The whole `signoff run` and the CI time are given in section 5.
 
 ## 2. Blocks
 
@@ -60,4 +88,25 @@ The tests of the project's own measurement code and netlists pass with:
 make test
 ```
 
-`.ci/run` does all of this from a clean clone and prints signoff/pending.
+`.ci/run` does all of this from a clean clone, installs what it needs,
+passes with an empty HOME, and prints signoff/pending, the one list of
+every unmet row and every part not built yet.
+
+Other make targets serve the design work. `make sim DECK=path CORNER=name`
+runs one deck at a locked corner in its own folder under build/run. The
+recorded runs below are make targets whose output, failures included, is
+committed in doc/runs.
+
+| Target | Run |
+|---|---|
+| `make record-stage-gain` | stage_gain bench at tt, ss_cold and ff_hot |
+| `make record-settle` | sampling-switch settling at ss_cold |
+| `make record-threshold` | stage-1 input at each comparator threshold and 0.1 mV either side, at tt and ss_cold |
+| `make record-ramp-time` | the ramp at ss_cold, with its ngspice CPU time |
+| `make trim` | trim-code search at tt, which rewrites spice/trim.spice |
+
+## 4. Documents
+
+The design review of the plan, with the test or run that covers each
+finding, is in doc/design_review.rst. Every design failure met so far is
+in doc/failures.rst with its cause and fix.
