@@ -86,7 +86,8 @@ sim: all
 	    -e '/^\.end[[:space:]]*$$/d' $(DECK) > $(RUN_DIR)/deck.sp; \
 	printf '.temp %s\n.param vdd=%s\n.end\n' $$4 $$5 >> $(RUN_DIR)/deck.sp
 	cd $(RUN_DIR) && SPICE_USERINIT_DIR=$(ROOT)/$(BUILD)/spiceinit PDK=ihp-sg13g2 \
-	  ngspice -b deck.sp > run.log 2>&1; status=$$?; \
+	  ngspice -b deck.sp > run.log 2>&1; status=$$?; times > cpu.txt; \
+	  echo "ngspice CPU time, user and system: $$(tail -1 cpu.txt)"; \
 	  grep -E '^[a-z_0-9]+ *= ' run.log | head -60; \
 	  grep -E '^(Error|ERROR)|Timestep too small|failed!' run.log | head -5; exit $$status
 
@@ -95,7 +96,7 @@ sim: all
 # ------------------------------------------------------------------------------
 
 RUNS := doc/runs
-.PHONY: record-stage-gain record-settle record-threshold record-ramp-time trim
+.PHONY: record-stage-gain record-settle record-threshold record-ramp record-ramp-time record-solver trim
 
 record-stage-gain: all
 	@mkdir -p $(RUNS)
@@ -109,14 +110,36 @@ record-threshold: all
 	@mkdir -p $(RUNS)
 	signoff sim signoff/adc.toml threshold --corner tt,ss_cold 2>&1 | tee $(RUNS)/threshold.txt
 
-# CPU seconds of the ngspice run of one ramp at ss_cold, on one thread
+# The ramp bench at every corner and mismatch sample, as signoff runs it.
+record-ramp: all
+	@mkdir -p $(RUNS)
+	signoff sim signoff/adc.toml ramp 2>&1 | tee $(RUNS)/ramp.txt
+
+# The ramp at ss_cold alone, one thread, with the CPU time of its ngspice run;
+# twice that figure is the ramp's minutes in signoff/adc.toml.
 record-ramp-time: all
 	@mkdir -p $(RUNS)
-	signoff sim signoff/adc.toml ramp --corner ss_cold --samples 0 2>&1 | tee $(RUNS)/ramp_time_ss_cold.txt
-	grep -h -E 'Total (analysis|elapsed) time|CPU time since last call' \
-	  $$(find build/signoff -path '*ramp*ss_cold*' -name run.log) | tee -a $(RUNS)/ramp_time_ss_cold.txt
+	$(MAKE) -s sim DECK=benches/ramp.sp CORNER=ss_cold 2>&1 | tee $(RUNS)/ramp_time_ss_cold.txt
+
+# The stage_gain bench at tt with the benches' solver settings and again at
+# reltol 5e-4 with a 20 ps step and trtol lowered to 1 by the logic bridges,
+# so that the figures of the two can be compared.
+SOLVER := $(BUILD)/solver
+record-solver: all
+	@mkdir -p $(RUNS) $(SOLVER)
+	cp benches/stage_gain.sp $(SOLVER)/solver_bench.sp
+	sed -e 's/^\.option method=gear .*/.option method=gear reltol=5e-4 rshunt=1e12/' \
+	    -e 's/^\.tran 100p 152n$$/.tran 100p 152n 0 20p/' -e '/^set xtrtol=7$$/d' \
+	    benches/stage_gain.sp > $(SOLVER)/solver_reference.sp
+	{ for deck in solver_bench solver_reference; do \
+	    echo "== $$deck"; grep -h -E '^\.option|^\.tran|^set xtrtol' $(SOLVER)/$$deck.sp; \
+	    $(MAKE) -s sim DECK=$(SOLVER)/$$deck.sp CORNER=tt; \
+	    $(BUILD)/venv/bin/python -m ammonite.post stage_gain --dir $(ROOT)/$(BUILD)/run/$$deck-tt --from 82n; \
+	  done; } 2>&1 | tee $(RUNS)/solver_tt.txt
 
 trim: all
 	@mkdir -p $(RUNS)
-	signoff sim signoff/adc.toml trim --corner tt 2>&1 | tee $(RUNS)/trim.txt
-	cp $$(ls -t $$(find build/signoff -path '*trim*' -name trim.spice) | head -1) spice/trim.spice
+	rm -rf build/signoff/adc.sim.trim
+	set -o pipefail; signoff sim signoff/adc.toml trim --corner tt 2>&1 | tee $(RUNS)/trim.txt
+	test -s build/signoff/adc.sim.trim/spec/trim/tt/trim.spice || { echo "the trim search wrote no trim.spice"; exit 1; }
+	cp build/signoff/adc.sim.trim/spec/trim/tt/trim.spice spice/trim.spice

@@ -105,16 +105,24 @@ def wakeup(folder, settle_mv=2.0, window=20):
     vcmi_times, vcmi_values = waveform(Path(folder) / "vcmi.txt")
     read = [time for time in instants if time > rises[start]]
     levels = codes.interpolate(vcmi_times, vcmi_values, read)
-    bias = None
+    if len(levels) <= window:
+        raise ValueError(f"only {len(levels)} reads of the reset level, more than {window} wanted")
+    figures = {"cycles": cycles, "error_lsb": int(max(errors)), "valid_codes": len(flagged)}
+    bias = settled_from(levels, settle_mv * 1e-3, window)
+    if bias is None:
+        # startup has no figure: the row fails on its missing value, the others keep theirs
+        return figures, [f"bias_cycles not measured: the reset level never stays within {settle_mv} mV "
+                         f"for {window} cycles in the run"]
+    return figures | {"bias_cycles": bias + 1, "vcmi_mv": float(levels[bias + window] * 1e3)}, []
+
+
+def settled_from(levels, tolerance, window):
+    """First read from which the level stays within tolerance of its value window reads later, or None."""
     for first in range(len(levels) - window):
         span = levels[first:first + window + 1]
-        if np.max(np.abs(span - levels[first + window])) <= settle_mv * 1e-3:
-            bias = first
-            break
-    if bias is None:
-        raise ValueError(f"the reset level never stays within {settle_mv} mV for {window} cycles")
-    return {"cycles": cycles, "error_lsb": int(max(errors)), "bias_cycles": bias + 1,
-            "valid_codes": len(flagged), "vcmi_mv": float(levels[bias + window] * 1e3)}
+        if np.max(np.abs(span - levels[first + window])) <= tolerance:
+            return first
+    return None
 
 
 def stage_gain(folder, start, inputs, hold_delay=3.0e-9):
@@ -175,7 +183,9 @@ def main(argv=None):
     elif args.bench == "stage_gain":
         figures = stage_gain(args.dir, number(args.start), [float(word) for word in args.inputs.split(",")])
     else:
-        figures = wakeup(args.dir)
+        figures, notes = wakeup(args.dir)
+        for note in notes:
+            print(f"note: {note}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -46,11 +46,13 @@ xcore VINP VINN VREFP VREFN CLK EN
 ahold [xcore.p1 xcore.p2] [p1_edge p2_edge] hold_in
 .model hold_in adc_bridge in_low=0.6 in_high=0.6
 
-.option method=gear reltol=1e-4
+* the benches' solver settings: relaxed tolerances stopped a transient here
+.option method=gear rshunt=1e12
 .save v(xcore.r{stage}p) v(xcore.r{stage}n)
-.tran 20p {stop}n
+.tran 100p {stop}n
 
 .control
+set xtrtol=7
 run
 wrdata common.txt (v(xcore.r{stage}p)+v(xcore.r{stage}n))/2
 eprvcd p1_edge p2_edge > phases.vcd

@@ -24,9 +24,15 @@ vinput_n input_n_source 0 {input_cm-0.1}
 .meas tran idle_ua param='-1e6*idle_current'
 
 * Boosted gates and dynamic latches float at DC, so rshunt gives the
-* operating point a path to ground.
+* operating point a path to ground. xtrtol is compared with a finer run in
+* the README (Run time).
 .option method=gear rshunt=1e12
 .save i(vsupply)
 .tran 100p 560n
+
+.control
+* keep trtol at its default of 7; the logic bridges would lower it to 1
+set xtrtol=7
+.endc
 
 .end

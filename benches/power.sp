@@ -26,9 +26,15 @@ vinput_n input_n_source 0 sin({input_cm} {-amplitude/2} {frequency})
 .meas tran peak_ma param='-1000*least_current'
 
 * Boosted gates and dynamic latches float at DC, so rshunt gives the
-* operating point a path to ground.
+* operating point a path to ground. xtrtol is compared with a finer run in
+* the README (Run time).
 .option method=gear rshunt=1e12
 .save i(vsupply)
 .tran 100p 400n
+
+.control
+* keep trtol at its default of 7; the logic bridges would lower it to 1
+set xtrtol=7
+.endc
 
 .end

@@ -22,17 +22,21 @@ vinput_p input_p_source 0 pwl(0 {input_cm-half_scale} {ramp_start} {input_cm-hal
 vinput_n input_n_source 0 pwl(0 {input_cm+half_scale} {ramp_start} {input_cm+half_scale}
 + {ramp_stop} {input_cm-half_scale})
 
-* stage-1 residue in the hold of cycle 70, an analog figure beside the counts
-.meas tran residue1_mv find par('1000*(v(xadc.xcore.r1p)-v(xadc.xcore.r1n))') at=709.8n
-
 * Boosted gates and dynamic latches float at DC, so rshunt gives the
-* operating point a path to ground.
+* operating point a path to ground. xtrtol is compared with a finer run in
+* the README (Run time).
 .option method=gear rshunt=1e12
 .save v(input_p_source) v(input_n_source) v(xadc.xcore.r1p) v(xadc.xcore.r1n)
 .tran 100p 1410n
 
 .control
+* keep trtol at its default of 7; the logic bridges would lower it to 1
+set xtrtol=7
 run
+* stage-1 residue in the hold of cycle 70, an analog figure beside the counts;
+* measured here, as a .meas line would make batch mode run the transient twice
+let residue1 = 1000*(v(xadc.xcore.r1p)-v(xadc.xcore.r1n))
+meas tran residue1_mv find residue1 at=709.8n
 wrdata input.txt v(input_p_source)-v(input_n_source)
 eprvcd dclk dsample valid dout5 dout4 dout3 dout2 dout1 dout0 > codes.vcd
 .endc

@@ -26,12 +26,15 @@ vinput_n input_n_source 0 pwl(0 0.775 90n 0.775 90.1n 0.675 100n 0.675 100.1n 0.
 aphase [xadc.xcore.p2 xadc.xcore.amp1 xadc.xcore.p2e] [dflip drelease dhold] probe_in
 
 * Boosted gates and dynamic latches float at DC, so rshunt gives the
-* operating point a path to ground.
+* operating point a path to ground. xtrtol is compared with a finer run in
+* the README (Run time).
 .option method=gear rshunt=1e12
 .save v(input_p_source) v(input_n_source) v(xadc.xcore.r1p) v(xadc.xcore.r1n)
 .tran 100p 152n
 
 .control
+* keep trtol at its default of 7; the logic bridges would lower it to 1
+set xtrtol=7
 run
 wrdata input.txt v(input_p_source)-v(input_n_source)
 wrdata residue.txt v(xadc.xcore.r1p)-v(xadc.xcore.r1n)

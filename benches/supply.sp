@@ -20,16 +20,20 @@ venable enable_source 0 {vdd}
 vinput_p input_p_source 0 {input_cm+dc_input/2}
 vinput_n input_n_source 0 {input_cm-dc_input/2}
 
-.meas tran supply_pp pp v(VDDA) from=80n to=360n
-
 * Boosted gates and dynamic latches float at DC, so rshunt gives the
-* operating point a path to ground.
+* operating point a path to ground. xtrtol is compared with a finer run in
+* the README (Run time).
 .option method=gear rshunt=1e12
 .save v(input_p_source) v(input_n_source) v(VDDA)
 .tran 100p 400n
 
 .control
+* keep trtol at its default of 7; the logic bridges would lower it to 1
+set xtrtol=7
 run
+* ripple as it reaches the macro; measured here, as a .meas line would make
+* batch mode run the transient twice
+meas tran supply_pp pp v(vdda) from=80n to=360n
 wrdata input.txt v(input_p_source)-v(input_n_source)
 eprvcd dclk dsample valid dout5 dout4 dout3 dout2 dout1 dout0 > codes.vcd
 .endc

@@ -21,12 +21,15 @@ vinput_p input_p_source 0 sin({input_cm} {amplitude/2} {frequency})
 vinput_n input_n_source 0 sin({input_cm} {-amplitude/2} {frequency})
 
 * Boosted gates and dynamic latches float at DC, so rshunt gives the
-* operating point a path to ground.
+* operating point a path to ground. xtrtol is compared with a finer run in
+* the README (Run time).
 .option method=gear rshunt=1e12
 .save v(input_p_source) v(input_n_source) v(xadc.xcore.vcmi)
 .tran 100p 480n
 
 .control
+* keep trtol at its default of 7; the logic bridges would lower it to 1
+set xtrtol=7
 run
 wrdata input.txt v(input_p_source)-v(input_n_source)
 wrdata vcmi.txt v(xadc.xcore.vcmi)

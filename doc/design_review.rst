@@ -49,22 +49,22 @@ built.
      - Comparators evaluate charge sampled on their own capacitors, with the
        threshold set by a capacitor ratio on VREFP - VREFN, and the residue
        common mode is trimmed.
-     - Conversion rows; pending: the comparator block run of the model bench
+     - Conversion rows, and (pending) the comparator block run of the model bench
    * - R5
      - After EN falls, stale decisions of earlier samples leave with VALID
        still high, up to 13 LSB off.
      - Fails the logic bench and every disable
      - A code is valid only if EN was registered high at the rising edges of
        cycles n, n + 1 and n + 2.
-     - The wakeup bench (EN dropped mid-conversion, wakeup_code row);
-       pending: the logic bench case
+     - The wakeup bench (EN dropped mid-conversion, wakeup_code row), and
+       (pending) the logic bench case
    * - R6
      - Stage 4 driving only three comparator gates sees a third of the load
        of stages 1 to 3, and its gain falls to 1.0 to 1.5.
      - Blocks conversion_tt
      - The flash keeps a full stage input (sampling switches and MDAC
        array) as its load.
-     - Conversion rows; pending: the stage-4 transfer of the model bench
+     - Conversion rows, and (pending) the stage-4 transfer of the model bench
    * - R7
      - The tail resistor moves the gain by only 1.5 % over all codes, so a
        trim aimed at gain drives the code to an end.
@@ -92,7 +92,7 @@ built.
      - Likely misses conversion_mismatch
      - The input pair is sized for offset (about 5 um2), and the tt mismatch
        run is budgeted apart from the corners.
-     - conversion_mismatch and monotonic_mismatch rows; pending: the
+     - conversion_mismatch and monotonic_mismatch rows, and (pending) the
        30-sample stage-1 offset run
    * - R11
      - A fixed amplifier reset level lets the gain drift by about 10 % at
@@ -106,8 +106,11 @@ built.
        slower than planned would time out.
      - Misses the 30-minute aim, risks time-outs
      - The ramp's CPU time at ss_cold is measured and each long bench gets
-       twice that figure as its time-out.
-     - ``make record-ramp-time`` and the CI time, both in the README
+       twice that figure as its time-out. Each deck runs its transient once
+       (its measures sit in the .control section) with trtol kept at 7.
+     - ``make record-ramp-time`` (one thread at ss_cold), ``make
+       record-solver`` (the effect of trtol on the stage-1 figures) and the
+       CI time, all in the README
    * - R13
      - Comparators evaluating directly at the next stage's sampling edge kick
        the held residue and load it heavily.

@@ -38,9 +38,10 @@ Residue amplifier and reset level
    dragged VCMI below ground, so the converter never recovered. A 3 pF tail
    capacitor now limits the charge of the second stage. The tail capacitor,
    not the resistor, then sets the common mode, so the trim lost its
-   authority, and at VCMI = 0.5 V the top plates still reach 0.15 V; open.
+   authority, and at VCMI = 0.5 V the top plates still reach 0.15 V. This
+   is open.
 7. **Stage gain 1.69 at +-50 mV and 2.08 at +-150 mV.** The cause is not
-   found; open.
+   found. It is open.
 
 Comparators and reference switches
 ==================================
@@ -62,10 +63,11 @@ Comparators and reference switches
 12. **Comparator too slow near threshold at ss_cold.** With less than about
     25 mV of overdrive the latch output is not past the deadline latch's
     trip point when DL rises, so such inputs read as undecided. Redundancy
-    absorbs this at the stage thresholds; the flash is exposed; open.
+    absorbs this at the stage thresholds, but the flash is exposed. It is
+    open.
 13. **Systematic threshold error of +-11 mV at tt in the lean comparator.**
-    It appears only while one Cth bottom sits at VREFP during the decision;
-    open, inside the 20 mV allowance.
+    It appears only while one Cth bottom sits at VREFP during the decision.
+    It is open, and inside the 20 mV allowance.
 
 Sampling switch and phase generator
 ===================================
@@ -78,14 +80,15 @@ Sampling switch and phase generator
     the deadline taken from the first pair.
 16. **Phase generator leaking 328 nA at ff_hot.** The output-driver PMOS at
     L = 0.13 um leak about 4 nA/um. They were lengthened to 0.18 um, which
-    gave 178 nA; the lean version leaks 228 nA, still above its share; open.
+    gave 178 nA. The lean version leaks 228 nA, still above its share, which
+    is open.
 17. **Enable register stuck.** Keepers as strong as the pass gate held the
     slave at 0.46 V, so the phases ran while disabled. The keepers were
     made weak (0.3/2 um).
 18. **Deadline falling only 0.02 ns before the next track phase.** The DAC
     would briefly short the input to a reference. Faster reset devices give
     0.17 ns at tt. The non-overlap of the lean generator is 0.068 ns at
-    ff_hot, below 0.08 ns; open.
+    ff_hot, below 0.08 ns, which is open.
 19. **Plain transmission gate as the top-plate switch.** At ss_cold it
     measures 2.9 to 9.2 kohm between 0.5 and 0.6 V. The top switch keeps
     its own bootstrap.
@@ -100,7 +103,8 @@ Conversion logic and simulation
 21. **Whole-ADC transient far too slow.** The first cut had about 1,870 PSP
     transistors and needed about 9 s of CPU per simulated ns, so one ramp
     would run for hours. The blocks instantiated many times were made lean
-    (about 1,000 transistors in all); a ramp still takes over an hour.
+    (about 1,000 transistors in all), and a ramp still takes over an hour
+    of CPU.
 22. **VDDA at 1.42 V and 217 mA flowing back into the supply.** The logic
     nodes behind the adc_bridge were named like their analog sources (d1up
     beside D1UP), and SPICE names ignore case, so each bridge drove its own
@@ -125,3 +129,22 @@ Conversion logic and simulation
     first peak and reported the whole swing. The peak is now sought once
     the residue has covered half of its movement, from the amplifier
     release on.
+28. **CI stopped at its two-hour limit inside the ramp.** signoff starts the
+    eight ramp runs (three corners, five mismatch samples) together, one
+    thread each, so the bench lasts as long as its slowest run, and each run
+    took over two hours. Two causes made it so slow. Every deck with .meas
+    lines and a .control run was simulated twice, because batch mode runs
+    the transient once more after the .control section when .meas lines are
+    present. The logic bridges made ngspice lower trtol from 7 to 1 for the
+    whole circuit, which roughly doubles the time points. The measures moved
+    into the .control sections and xtrtol keeps trtol at 7; the effect of
+    xtrtol on the stage-1 figures is recorded (README, Run time).
+29. **Relaxed solver tolerances stopped the ramp.** With reltol 2e-3, vntol
+    10 uV and abstol 0.1 nA on top of trtol 7, a 60 ns run at tt took about
+    a third less CPU, but the ramp stopped with "timestep too small" at
+    ss_cold (81 ns) and in three of the five mismatch samples (16 ns, 46 ns
+    and 326 ns), and the wake-up bench at ss_cold (386 ns). The first 30 ns
+    of the sample that stopped at 16 ns ran through with the default
+    tolerances and trtol 7, with the relaxed tolerances and trtol 1 or 3,
+    but not with reltol 2e-3 alone and trtol 7. The benches keep the
+    default tolerances.

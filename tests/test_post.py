@@ -14,7 +14,7 @@ PERIOD = 10e-9
 OFFSET = 5.3e-9
 
 
-def folder_with(code_of_sample, samples, first=8, extra_cycles=5, valid_from=0, vin=None):
+def folder_with(code_of_sample, samples, first=8, extra_cycles=5, valid_from=0, vin=None, enable_from=0):
     """A run folder whose logic returns code_of_sample(k) three cycles after sample k."""
     folder = Path(tempfile.mkdtemp())
     cycles = first + samples + extra_cycles
@@ -30,7 +30,7 @@ def folder_with(code_of_sample, samples, first=8, extra_cycles=5, valid_from=0, 
         for bit, name in enumerate(codes.BITS):
             events.append((start + 1e-9, name, value >> (5 - bit) & 1))
         events.append((start + 1e-9, "valid", flag))
-        events.append((start + 0.5e-9, "denable", 1))
+        events.append((start + 0.5e-9, "denable", 1 if cycle >= enable_from else 0))
     lines = ["$timescale 1 fs $end"]
     lines += [f"$var wire 1 {chr(33 + index)} {name} $end" for index, name in enumerate(names)]
     lines += ["$enddefinitions $end", "$dumpvars"] + [f"0{chr(33 + index)}" for index in range(len(names))] + ["$end"]
@@ -105,3 +105,71 @@ class SupplyPostTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def vcmi_file(folder, step_at, high=0.7, low=0.6, wobble=0.0):
+    """Reset level that falls from high to low at step_at and then alternates by wobble each cycle."""
+    times = np.arange(0, 60, 0.05) * PERIOD
+    values = np.where(times < step_at, high, low) + wobble * np.where(np.floor(times / PERIOD) % 2, 0.5, -0.5)
+    np.savetxt(folder / "vcmi.txt", np.column_stack([times, values]))
+
+
+class WakeupPostTest(unittest.TestCase):
+    mid = int(codes.ideal_code(np.array([0.0]))[0])
+
+    def folder(self, code=None, **keywords):
+        value = self.mid if code is None else code
+        return folder_with(lambda k: value, 40, extra_cycles=0, enable_from=2, **keywords)
+
+    def test_known_counts(self):
+        # EN is first high at the edge of cycle 3; the first valid code leaves at cycle 11
+        folder = self.folder()
+        vcmi_file(folder, step_at=62e-9)
+        figures, notes = post.wakeup(folder)
+        self.assertEqual(figures["cycles"], 8)
+        self.assertEqual(figures["error_lsb"], 0)
+        # reads at 35.3, 45.3 and 55.3 ns are still high, the fourth is settled
+        self.assertEqual(figures["bias_cycles"], 4)
+        self.assertAlmostEqual(figures["vcmi_mv"], 600.0, places=6)
+        self.assertEqual(notes, [])
+
+    def test_later_step_counts_more(self):
+        folder = self.folder()
+        vcmi_file(folder, step_at=92e-9)
+        self.assertEqual(post.wakeup(folder)[0]["bias_cycles"], 7)
+
+    def test_late_valid_flag_counts(self):
+        folder = self.folder(valid_from=14)
+        vcmi_file(folder, step_at=62e-9)
+        self.assertEqual(post.wakeup(folder)[0]["cycles"], 14)
+
+    def test_code_error_both_signs(self):
+        for code, error in ((self.mid + 2, 2), (self.mid - 3, 3)):
+            folder = self.folder(code=code)
+            vcmi_file(folder, step_at=62e-9)
+            self.assertEqual(post.wakeup(folder)[0]["error_lsb"], error)
+
+    def test_unsettled_level_has_no_figure(self):
+        folder = self.folder()
+        vcmi_file(folder, step_at=62e-9, wobble=0.005)
+        figures, notes = post.wakeup(folder)
+        self.assertNotIn("bias_cycles", figures)
+        self.assertEqual(figures["cycles"], 8)
+        self.assertEqual(len(notes), 1)
+
+    def test_missing_level_fails(self):
+        folder = self.folder()
+        with self.assertRaises(FileNotFoundError):
+            post.wakeup(folder)
+
+    def test_garbled_level_fails(self):
+        folder = self.folder()
+        (folder / "vcmi.txt").write_text("0 0.6\n1e-9 high\n")
+        with self.assertRaises(ValueError):
+            post.wakeup(folder)
+
+    def test_never_enabled_fails(self):
+        folder = folder_with(lambda k: self.mid, 40, enable_from=100)
+        vcmi_file(folder, step_at=62e-9)
+        with self.assertRaises(ValueError):
+            post.wakeup(folder)

@@ -20,34 +20,43 @@ differential at a 0.6 V input common mode (1 LSB = 12.5 mV).
 ## 1. Results
 
 All figures below are from the schematic, simulated on transistors in
-ngspice with the logic in d_cosim; no layout is drawn yet and there is no
+ngspice with the logic in d_cosim. No layout is drawn yet and there is no
 model yet. Each figure names the run that made it. A row listed in
-signoff/pending is not met.
+signoff/pending is not met. The trim codes are still at mid-scale (see
+signoff/pending).
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| conversion_tt | at most 1 LSB | RAMP_TT_ERROR | tt | `signoff sim signoff/adc.toml ramp --corner tt --samples 0` |
+| conversion_tt | at most 1 LSB | RAMP_TT_ERROR | tt | `signoff run signoff/adc.toml` in CI (section 5) |
 | monotonic_tt | 0 reversals | RAMP_TT_REVERSALS | tt | same run |
-| residue_gain | 1.92 to 2.08 | 1.70 / 3.47 / 1.91 | tt / ss_cold / ff_hot | `make record-stage-gain` (doc/runs/stage_gain_corners.txt) |
-| hold_drift | at most 12.5 mV | 0.62 / 1.53 / 0.96 mV | tt / ss_cold / ff_hot | same run |
-| stability | at most 12.5 mV | 0 / 0.81 / 0 mV | tt / ss_cold / ff_hot | same run |
+| conversion, monotonic | at most 1 LSB, 0 reversals | RAMP_CORNERS | ss_cold / ff_hot | same run |
+| conversion_mismatch, monotonic_mismatch | at most 1 LSB, 0 reversals | RAMP_SAMPLES | five tt samples | same run |
+| residue_gain | 1.92 to 2.08 | 1.69 / 1.31 / 1.91 | tt / ss_cold / ff_hot | `make record-stage-gain` (doc/runs/stage_gain_corners.txt) |
+| hold_drift | at most 12.5 mV | 0.59 / 1.89 / 1.04 mV | tt / ss_cold / ff_hot | same run |
+| stability | at most 12.5 mV | 0 / 0.75 / 0 mV | tt / ss_cold / ff_hot | same run |
 | stage1_noise (stretch, estimate from .noise of the sampling network) | none | 344 / 213 / 350 uV | tt / ss_cold / ff_hot | `signoff sim signoff/adc.toml noise --corner tt,ss_cold,ff_hot` (doc/runs/noise.txt) |
-| supply_rejection | at most 1 LSB | SUPPLY_SPAN | tt / ss_cold / ff_hot | `signoff sim signoff/adc.toml supply --corner tt,ss_cold,ff_hot` |
-| power | below 1 mW | 1.02 mW | tt | `signoff sim signoff/adc.toml power --corner tt` (doc/runs/power.txt) |
+| supply_rejection | at most 1 LSB | SUPPLY_SPAN | tt / ss_cold / ff_hot | `signoff run` in CI |
+| power | below 1 mW | 1.03 mW | tt | `signoff sim signoff/adc.toml power --corner tt` (doc/runs/power.txt) |
 | power_down | below 2 uA | 31.8 uA | ff_hot | `signoff sim signoff/adc.toml leakage --corner ff_hot` (doc/runs/leakage.txt) |
-| wakeup | at most 8 cycles | 7 cycles | tt | `signoff sim signoff/adc.toml wakeup --corner tt` (doc/runs/wakeup.txt) |
-| startup | at most 5 cycles | 10 cycles | tt | same run |
-| wakeup_code | at most 1 LSB | 2 LSB | tt | same run |
+| wakeup | at most 8 cycles | WAKEUP_CYCLES | tt / ss_cold / ff_hot | `signoff run` in CI; tt and ff_hot also in doc/runs/wakeup.txt |
+| startup | at most 5 cycles | STARTUP_CYCLES | tt / ss_cold / ff_hot | same runs |
+| wakeup_code | at most 1 LSB | WAKEUP_CODE | tt / ss_cold / ff_hot | same runs |
 | sndr, missing_codes, model_agreement | | not built | | |
 | logic_bench, logic_reset, slack_slow, slack_fast, route_violations | | not built | | |
+
+The stage-1 chord gain is taken over inputs of +-0.05, +-0.15 and
++-0.35 V, and the held residue common mode printed beside it is 0.653 V at
+tt, 0.805 V at ss_cold and 0.458 V at ff_hot (same run). At ss_cold the
+gain over +-0.15 V moved from 3.47 to 2.26 when trtol went from 1 to 7
+in `make record-stage-gain`, a sign that a stage-1 decision there lands near its
+deadline.
 
 The recorded design runs gave the following. The sampling switch settles
 with a worst time constant of 0.130 ns and a settling error of 0.043 mV at
 ss_cold (`make record-settle`). With the stage-1 input at each comparator
 threshold and 0.1 mV either side, the code error is at most 1 LSB at tt and
-5 LSB at ss_cold (`make record-threshold`). RAMP_TIME_SENTENCE
-
-The whole `signoff run` and the CI time are given in section 5.
+5 LSB at ss_cold (`make record-threshold`, run before the solver change of
+section 5).
 
 ## 2. Blocks
 
@@ -72,7 +81,7 @@ cap_cmim or an rppd of the kit.
 The project needs the machine's EDA set on PATH (xschem, ngspice with
 d_cosim and Icarus Verilog, iverilog), the IHP SG13G2 kit under PDK_ROOT,
 Python 3 with venv, and the sign-off command `signoff`. Only a last line of
-SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every
+SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
 failure stands in signoff/pending.
 
 On a fresh machine, these two commands set up and run everything:
@@ -102,7 +111,9 @@ committed in doc/runs.
 | `make record-stage-gain` | stage_gain bench at tt, ss_cold and ff_hot |
 | `make record-settle` | sampling-switch settling at ss_cold |
 | `make record-threshold` | stage-1 input at each comparator threshold and 0.1 mV either side, at tt and ss_cold |
-| `make record-ramp-time` | the ramp at ss_cold, with its ngspice CPU time |
+| `make record-ramp` | the ramp bench at every corner and mismatch sample, through `signoff sim` |
+| `make record-ramp-time` | the ramp at ss_cold alone, with the CPU time of its ngspice run |
+| `make record-solver` | the stage_gain bench at tt with the benches' solver settings and at reltol 5e-4, 20 ps steps and trtol 1 |
 | `make trim` | trim-code search at tt, which rewrites spice/trim.spice |
 
 ## 4. Documents
@@ -110,3 +121,21 @@ committed in doc/runs.
 The design review of the plan, with the test or run that covers each
 finding, is in doc/design_review.rst. Every design failure met so far is
 in doc/failures.rst with its cause and fix.
+
+## 5. Run time
+
+Every whole-ADC bench is a transient of the full macro, about 1,000 PSP
+transistors, on one ngspice thread, and signoff runs up to eight of them at
+once. The ramp simulates 1.41 us and is the longest run. RAMP_TIME_DETAIL
+
+The benches keep ngspice's default tolerances. Their .control sections set
+xtrtol to 7, because the logic bridges would otherwise lower trtol to 1 for
+the whole circuit, and hold their measures, because .meas lines make
+batch mode run the transient a second time. `make record-solver`
+(doc/runs/solver_tt.txt) compares the stage_gain bench with these settings
+against reltol 5e-4, a 20 ps step and trtol 1 at tt: gain 1.691 against
+1.700, hold drift 0.59 against 0.64 mV and held common mode 0.653 against
+0.658 V. Looser tolerances stopped runs with "timestep too small"
+(doc/failures.rst).
+
+CI_TIME_DETAIL
