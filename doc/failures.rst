@@ -147,4 +147,15 @@ Conversion logic and simulation
     of the sample that stopped at 16 ns ran through with the default
     tolerances and trtol 7, with the relaxed tolerances and trtol 1 or 3,
     but not with reltol 2e-3 alone and trtol 7. The benches keep the
-    default tolerances.
+    default tolerances. The trim search, run with the relaxed tolerances,
+    stopped in one of its transients (doc/runs/trim.txt) and now uses the
+    benches' settings.
+30. **The ramp at tt stops with trtol 7.** With the default tolerances and
+    xtrtol 7, the ramp at tt stopped with "timestep too small" at 720.6 ns,
+    0.6 ns after a rising clock edge, in the CI run of section 5 of the
+    README, and the power bench at tt stopped the same way at 150.6 ns,
+    also 0.6 ns after a rising edge. The earlier stops of note 29 fell 0.5
+    to 0.9 ns after a clock edge too, where the phases switch and the
+    latches regenerate. The ramps at ss_cold and ff_hot and the five
+    mismatch samples ran through. The cause in the circuit is not found
+    yet; the tt ramp rows and the power row stay open with it.

@@ -27,20 +27,20 @@ signoff/pending).
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| conversion_tt | at most 1 LSB | RAMP_TT_ERROR | tt | `signoff run signoff/adc.toml` in CI (section 5) |
-| monotonic_tt | 0 reversals | RAMP_TT_REVERSALS | tt | same run |
-| conversion, monotonic | at most 1 LSB, 0 reversals | RAMP_CORNERS | ss_cold / ff_hot | same run |
-| conversion_mismatch, monotonic_mismatch | at most 1 LSB, 0 reversals | RAMP_SAMPLES | five tt samples | same run |
+| conversion_tt | at most 1 LSB | no figure: the run stops with "timestep too small" at 720.6 ns | tt | `.ci/run` on a clean clone (section 5) |
+| monotonic_tt | 0 reversals | no figure, as above | tt | same run |
+| conversion, monotonic | at most 1 LSB, 0 reversals | 8 LSB and 7 reversals / 3 LSB and 0 reversals | ss_cold / ff_hot | same run |
+| conversion_mismatch, monotonic_mismatch | at most 1 LSB, 0 reversals | 7, 12, 10, 4 and 7 LSB; 0 reversals in each | tt samples 1 to 5 | same run |
 | residue_gain | 1.92 to 2.08 | 1.69 / 1.31 / 1.91 | tt / ss_cold / ff_hot | `make record-stage-gain` (doc/runs/stage_gain_corners.txt) |
 | hold_drift | at most 12.5 mV | 0.59 / 1.89 / 1.04 mV | tt / ss_cold / ff_hot | same run |
 | stability | at most 12.5 mV | 0 / 0.75 / 0 mV | tt / ss_cold / ff_hot | same run |
 | stage1_noise (stretch, estimate from .noise of the sampling network) | none | 344 / 213 / 350 uV | tt / ss_cold / ff_hot | `signoff sim signoff/adc.toml noise --corner tt,ss_cold,ff_hot` (doc/runs/noise.txt) |
-| supply_rejection | at most 1 LSB | SUPPLY_SPAN | tt / ss_cold / ff_hot | `signoff run` in CI |
-| power | below 1 mW | 1.03 mW | tt | `signoff sim signoff/adc.toml power --corner tt` (doc/runs/power.txt) |
-| power_down | below 2 uA | 31.8 uA | ff_hot | `signoff sim signoff/adc.toml leakage --corner ff_hot` (doc/runs/leakage.txt) |
-| wakeup | at most 8 cycles | WAKEUP_CYCLES | tt / ss_cold / ff_hot | `signoff run` in CI; tt and ff_hot also in doc/runs/wakeup.txt |
-| startup | at most 5 cycles | STARTUP_CYCLES | tt / ss_cold / ff_hot | same runs |
-| wakeup_code | at most 1 LSB | WAKEUP_CODE | tt / ss_cold / ff_hot | same runs |
+| supply_rejection | at most 1 LSB | 1 / 2 / 0 LSB | tt / ss_cold / ff_hot | `.ci/run` on a clean clone (section 5) |
+| power | below 1 mW | no figure in CI: the run stops with "timestep too small" at 150.6 ns; 1.03 mW with reltol 2e-3, vntol 10 uV and abstol 0.1 nA | tt | `.ci/run` on a clean clone (section 5); `signoff sim signoff/adc.toml power --corner tt` before the tolerances went back to their defaults (doc/runs/power.txt) |
+| power_down | below 2 uA | 31.8 uA | ff_hot | `.ci/run` on a clean clone (section 5); also doc/runs/leakage.txt |
+| wakeup | at most 8 cycles | 7 / 7 / 7 cycles | tt / ss_cold / ff_hot | `.ci/run` on a clean clone (section 5) |
+| startup | at most 5 cycles | 7 / no figure (the reset level never stays within 2 mV for 20 cycles) / 4 cycles | tt / ss_cold / ff_hot | same run |
+| wakeup_code | at most 1 LSB | 2 / 7 / 1 LSB | tt / ss_cold / ff_hot | same run |
 | sndr, missing_codes, model_agreement | | not built | | |
 | logic_bench, logic_reset, slack_slow, slack_fast, route_violations | | not built | | |
 
@@ -126,7 +126,9 @@ in doc/failures.rst with its cause and fix.
 
 Every whole-ADC bench is a transient of the full macro, about 1,000 PSP
 transistors, on one ngspice thread, and signoff runs up to eight of them at
-once. The ramp simulates 1.41 us and is the longest run. RAMP_TIME_DETAIL
+once. The ramp simulates 1.41 us and is the longest run. On one thread the
+ramp at ss_cold used 2,588 s of CPU (`make record-ramp-time`,
+doc/runs/ramp_time_ss_cold.txt), so each long bench has 87 minutes.
 
 The benches keep ngspice's default tolerances. Their .control sections set
 xtrtol to 7, because the logic bridges would otherwise lower trtol to 1 for
@@ -138,4 +140,8 @@ against reltol 5e-4, a 20 ps step and trtol 1 at tt: gain 1.691 against
 0.658 V. Looser tolerances stopped runs with "timestep too small"
 (doc/failures.rst).
 
-CI_TIME_DETAIL
+One `.ci/run` from a clean clone, on the eight cores of the build machine,
+took 3,893 s, of which `signoff run` took 3,859 s; the eight ramp runs are
+its longest part, about an hour. That run stopped at SIGNOFF FAIL,
+because monotonic_tt was not yet listed in signoff/pending when the tt
+ramp stopped (doc/failures.rst); it is listed now.
