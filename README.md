@@ -48,8 +48,8 @@ The stage-1 chord gain is taken over inputs of +-0.05, +-0.15 and
 +-0.35 V, and the held residue common mode printed beside it is 0.653 V at
 tt, 0.805 V at ss_cold and 0.458 V at ff_hot (same run). At ss_cold the
 gain over +-0.15 V moved from 3.47 to 2.26 when trtol went from 1 to 7
-in `make record-stage-gain`, a sign that a stage-1 decision there lands near its
-deadline.
+in `make record-stage-gain`, a sign that a stage-1 decision there lands
+near its deadline.
 
 The recorded design runs gave the following. The sampling switch settles
 with a worst time constant of 0.130 ns and a settling error of 0.043 mV at
@@ -137,11 +137,15 @@ batch mode run the transient a second time. `make record-solver`
 (doc/runs/solver_tt.txt) compares the stage_gain bench with these settings
 against reltol 5e-4, a 20 ps step and trtol 1 at tt: gain 1.691 against
 1.700, hold drift 0.59 against 0.64 mV and held common mode 0.653 against
-0.658 V. Looser tolerances stopped runs with "timestep too small"
-(doc/failures.rst).
+0.658 V. Looser tolerances stopped more runs with "timestep too small",
+and even with these settings the ramp and the power bench at tt stop that
+way 0.6 ns after a clock edge (doc/failures.rst, notes 29 and 30), which is
+open.
 
-One `.ci/run` from a clean clone, on the eight cores of the build machine,
-took 3,893 s, of which `signoff run` took 3,859 s; the eight ramp runs are
-its longest part, about an hour. That run stopped at SIGNOFF FAIL,
-because monotonic_tt was not yet listed in signoff/pending when the tt
-ramp stopped (doc/failures.rst); it is listed now.
+`.ci/run` from a clean clone, on the eight cores of the build machine,
+took 3,757 s and ended at SIGNOFF OPEN, of which `signoff run` took
+3,728 s; the eight ramp runs are its longest part, about an hour. The run
+before it took 3,893 s and ended at SIGNOFF FAIL, because monotonic_tt was
+not yet listed in signoff/pending when the tt ramp stopped
+(doc/failures.rst); the stops at 720.6 ns and 150.6 ns came at the same
+time points in both runs.
