@@ -96,7 +96,7 @@ sim: all
 # ------------------------------------------------------------------------------
 
 RUNS := doc/runs
-.PHONY: record-stage-gain record-settle record-threshold record-ramp record-ramp-time record-solver trim
+.PHONY: record-stage-gain record-settle record-threshold record-ramp-time record-solver trim
 
 record-stage-gain: all
 	@mkdir -p $(RUNS)
@@ -109,11 +109,6 @@ record-settle: all
 record-threshold: all
 	@mkdir -p $(RUNS)
 	signoff sim signoff/adc.toml threshold --corner tt,ss_cold 2>&1 | tee $(RUNS)/threshold.txt
-
-# The ramp bench at every corner and mismatch sample, as signoff runs it.
-record-ramp: all
-	@mkdir -p $(RUNS)
-	signoff sim signoff/adc.toml ramp 2>&1 | tee $(RUNS)/ramp.txt
 
 # The ramp at ss_cold alone, one thread, with the CPU time of its ngspice run;
 # twice that figure is the ramp's minutes in signoff/adc.toml.

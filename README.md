@@ -111,7 +111,6 @@ committed in doc/runs.
 | `make record-stage-gain` | stage_gain bench at tt, ss_cold and ff_hot |
 | `make record-settle` | sampling-switch settling at ss_cold |
 | `make record-threshold` | stage-1 input at each comparator threshold and 0.1 mV either side, at tt and ss_cold |
-| `make record-ramp` | the ramp bench at every corner and mismatch sample, through `signoff sim` |
 | `make record-ramp-time` | the ramp at ss_cold alone, with the CPU time of its ngspice run |
 | `make record-solver` | the stage_gain bench at tt with the benches' solver settings and at reltol 5e-4, 20 ps steps and trtol 1 |
 | `make trim` | trim-code search at tt, which rewrites spice/trim.spice |
