@@ -96,7 +96,7 @@ sim: all
 # ------------------------------------------------------------------------------
 
 RUNS := doc/runs
-.PHONY: record-stage-gain record-settle record-threshold record-ramp-time record-solver trim
+.PHONY: record-stage-gain record-settle record-threshold record-comparator record-ramp-time record-solver record-step trim
 
 record-stage-gain: all
 	@mkdir -p $(RUNS)
@@ -110,31 +110,50 @@ record-threshold: all
 	@mkdir -p $(RUNS)
 	signoff sim signoff/adc.toml threshold --corner tt,ss_cold 2>&1 | tee $(RUNS)/threshold.txt
 
+# Comparator thresholds and deadline margins behind the real phase_gen, one
+# corner after another, with the CPU time of each ngspice run.
+COMPARATOR_FIGURES := ^(threshold_|decided_(above|below)|margin_|strobe_after_pull|pull_left|missing|sampling_edge|strobe_edges|deadline_missing)
+record-comparator: all
+	@mkdir -p $(RUNS)
+	set -o pipefail; { for corner in tt ss_cold ff_hot; do \
+	    echo "== $$corner"; \
+	    $(MAKE) -s sim DECK=benches/blocks/strongarm_threshold.sp CORNER=$$corner | grep '^ngspice CPU' || exit 1; \
+	    grep -E '$(COMPARATOR_FIGURES)' $(BUILD)/run/strongarm_threshold-$$corner/run.log; \
+	  done; } 2>&1 | tee $(RUNS)/comparator_threshold.txt
+
 # The ramp at ss_cold alone, one thread, with the CPU time of its ngspice run;
 # twice that figure is the ramp's minutes in signoff/adc.toml.
 record-ramp-time: all
 	@mkdir -p $(RUNS)
 	$(MAKE) -s sim DECK=benches/ramp.sp CORNER=ss_cold 2>&1 | tee $(RUNS)/ramp_time_ss_cold.txt
 
-# The stage_gain bench at tt with the benches' solver settings and again at
-# reltol 5e-4 with a 20 ps step and trtol lowered to 1 by the logic bridges,
-# so that the figures of the two can be compared.
+# The stage_gain bench at tt with the benches' solver settings (gear, 35 ps step
+# limit) and with trapezoidal integration and a 10 ps step limit, so that
+# stage-1 and stage-2 figures and the supply power of the two can be compared.
 SOLVER := $(BUILD)/solver
 record-solver: all
 	@mkdir -p $(RUNS) $(SOLVER)
 	cp benches/stage_gain.sp $(SOLVER)/solver_bench.sp
-	sed -e 's/^\.option method=gear .*/.option method=gear reltol=5e-4 rshunt=1e12/' \
-	    -e 's/^\.tran 100p 152n$$/.tran 100p 152n 0 20p/' -e '/^set xtrtol=7$$/d' \
-	    benches/stage_gain.sp > $(SOLVER)/solver_reference.sp
+	sed -e 's/^\.tran 100p 152n 0 35p$$/.tran 100p 152n 0 10p/' \
+	    -e 's/method=gear/method=trap/' benches/stage_gain.sp > $(SOLVER)/solver_reference.sp
 	{ for deck in solver_bench solver_reference; do \
-	    echo "== $$deck"; grep -h -E '^\.option|^\.tran|^set xtrtol' $(SOLVER)/$$deck.sp; \
+	    echo "== $$deck"; grep -h -E '^\.option|^\.tran' $(SOLVER)/$$deck.sp; \
 	    $(MAKE) -s sim DECK=$(SOLVER)/$$deck.sp CORNER=tt; \
 	    $(BUILD)/venv/bin/python -m ammonite.post stage_gain --dir $(ROOT)/$(BUILD)/run/$$deck-tt --from 82n; \
 	  done; } 2>&1 | tee $(RUNS)/solver_tt.txt
+
+# Stage-1 residue against time from release at the three corners, from the
+# record-stage-gain runs, with the freeze and the first peak marked.
+record-step: record-stage-gain
+	$(BUILD)/venv/bin/python -m ammonite.plot_step --out doc/step_response.png \
+	  tt=$(BUILD)/signoff/adc.sim.stage_gain/spec/stage_gain/tt \
+	  ss_cold=$(BUILD)/signoff/adc.sim.stage_gain/spec/stage_gain/ss_cold \
+	  ff_hot=$(BUILD)/signoff/adc.sim.stage_gain/spec/stage_gain/ff_hot
 
 trim: all
 	@mkdir -p $(RUNS)
 	rm -rf build/signoff/adc.sim.trim
 	set -o pipefail; signoff sim signoff/adc.toml trim --corner tt 2>&1 | tee $(RUNS)/trim.txt
 	test -s build/signoff/adc.sim.trim/spec/trim/tt/trim.spice || { echo "the trim search wrote no trim.spice"; exit 1; }
+	{ echo "== every figure of the search"; grep -E '^[a-z0-9_]+ = ' build/signoff/adc.sim.trim/spec/trim/tt/command.log; } >> $(RUNS)/trim.txt
 	cp build/signoff/adc.sim.trim/spec/trim/tt/trim.spice spice/trim.spice

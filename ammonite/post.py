@@ -126,7 +126,7 @@ def settled_from(levels, tolerance, window):
 
 
 def stage_gain(folder, start, inputs, hold_delay=3.0e-9):
-    """Held stage-1 residue of one input a cycle, from the first flip edge after start."""
+    """Held stage-1 residue of one input a cycle, from the first flip edge after start, and stage 2 behind it."""
     changes = vcd.read(Path(folder) / "phases.vcd", ["dclk", "dsample", "dflip", "drelease", "dhold"])
     flips = [time for time in vcd.edges(changes["dflip"]) if time >= start][:len(inputs)]
     if len(flips) < len(inputs):
@@ -137,34 +137,64 @@ def stage_gain(folder, start, inputs, hold_delay=3.0e-9):
     times, values = waveform(Path(folder) / "residue.txt")
     input_times, input_values = waveform(Path(folder) / "input.txt")
     common_times, common_values = waveform(Path(folder) / "common.txt")
+    second_times, second_values = waveform(Path(folder) / "residue2.txt")
+    second_common_times, second_common_values = waveform(Path(folder) / "common2.txt")
+    top_times, top_values = waveform(Path(folder) / "top.txt")
+    at = lambda t, v, instant: float(codes.interpolate(t, v, [instant])[0])
 
-    held, moves, drifts, commons = {}, [], {}, {}
+    held, applied, moves, drifts, commons = {}, {}, [], {}, {}
+    before, error, freeze, peak, second, second_commons = {}, {}, {}, {}, {}, {}
     for flip, wanted in zip(flips, inputs):
         sample = max(time for time in samples if time < flip)
-        applied = float(codes.interpolate(input_times, input_values, [sample])[0])
-        if abs(applied - wanted) > 1e-3:
-            raise ValueError(f"the input sampled at {sample * 1e9:.2f} ns is {applied:.4f} V, not {wanted} V")
+        applied[wanted] = at(input_times, input_values, sample)
+        if abs(applied[wanted] - wanted) > 1e-3:
+            raise ValueError(f"the input sampled at {sample * 1e9:.2f} ns is {applied[wanted]:.4f} V, not {wanted} V")
         end = min(time for time in holds if time > flip)
         begin = flip + hold_delay
         if begin >= end:
             raise ValueError(f"the hold after {flip * 1e9:.2f} ns ends before it begins")
-        held[wanted] = float(codes.interpolate(times, values, [end])[0])
-        commons[wanted] = float(codes.interpolate(common_times, common_values, [end])[0])
+        held[wanted] = at(times, values, end)
+        commons[wanted] = at(common_times, common_values, end)
         # the flip itself kicks the precharged outputs, so the first peak is sought from the release on
         release = min(time for time in releases if time > flip)
         moves.append(residue.ringback(times, values, release, begin))
         drifts[wanted] = residue.drift(times, values, begin, end)
+        # just ahead of the release edge, once the flip and the DAC have settled
+        before[wanted] = at(top_times, top_values, release - 50e-12)
+        error[wanted] = at(top_times, top_values, end)
+        freeze[wanted] = residue.freeze_time(times, values, release, end)
+        peak[wanted] = times[residue.first_peak(times, values, release, end)] - release
+        # stage 2 holds this residue's successor until stage 3 samples it
+        later = [time for time in samples if time > end]
+        if later:
+            second[wanted] = at(second_times, second_values, later[0])
+            second_commons[wanted] = at(second_common_times, second_common_values, later[0])
 
     gains = residue.chord_gains({x: held[x] for x in held if -x in held})
     figures = {"gain": residue.furthest(gains.values(), 2.0)}
     figures |= {f"gain_{round(x * 1000)}mv": gain for x, gain in gains.items()}
+    pairs = {x: held[x] for x in held if -x in held}
+    input_gain, dac_gain, offset = residue.fit(pairs)
+    figures |= {"input_gain": input_gain, "dac_gain": dac_gain, "residue_offset_mv": 1000 * offset}
     smallest = min(x for x in held if x > 0 and -x in held)
-    figures["residue_offset_mv"] = 1000 * (held[smallest] + held[-smallest]) / 2
+    figures["beta_a"] = residue.loop_gain((applied[smallest], applied[-smallest]), (before[smallest], before[-smallest]),
+                                          (error[smallest], error[-smallest]), (held[smallest], held[-smallest]))
+    figures["freeze_ns"] = 1e9 * max(freeze[x] for x in pairs)
+    figures["first_peak_ns"] = 1e9 * peak[smallest]
     figures["ringback_mv"] = 1000 * max(moves)
     if 0.3 not in drifts:
         raise ValueError("no 0.3 V input for the hold drift")
     figures["hold_drift_mv"] = 1000 * drifts[0.3]
     figures["residue_cm_v"] = sum(commons.values()) / len(commons)
+
+    # stage 2 on the largest pair, whose stage-1 residues sit well clear of its thresholds
+    largest = max(pairs)
+    if largest not in second or -largest not in second:
+        raise ValueError(f"stage 2 is not sampled after the +-{largest} V residues")
+    span = held[largest] - held[-largest]
+    stage_two = residue.decision(held[largest]) - residue.decision(held[-largest])
+    figures["stage2_gain"] = (second[largest] - second[-largest] + stage_two * residue.VREF) / span
+    figures["stage2_cm_v"] = (second_commons[largest] + second_commons[-largest]) / 2
     return figures
 
 

@@ -73,3 +73,46 @@ def drift(times, values, start, stop):
         raise ValueError("too few points in the hold")
     first = np.interp(start, times, values)
     return float(np.max(np.abs(values[window] - first)))
+
+
+def fit(residues, vref=VREF):
+    """(a, b, offset) of residue = a x - b d vref + offset, least squares over {input: held residue}."""
+    if len(residues) < 3:
+        raise ValueError("at least three inputs are needed for a fit of three terms")
+    inputs = sorted(residues)
+    rows = np.array([[x, -decision(x, vref) * vref, 1.0] for x in inputs])
+    if np.linalg.matrix_rank(rows) < 3:
+        raise ValueError("the inputs do not span both the input and the DAC term")
+    solution, *_ = np.linalg.lstsq(rows, np.array([residues[x] for x in inputs]), rcond=None)
+    return tuple(float(value) for value in solution)
+
+
+def freeze_time(times, values, start, stop, tolerance=1e-3):
+    """Time after start from which the waveform stays within tolerance of its value at stop."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    window = np.flatnonzero((times >= start) & (times <= stop))
+    if window.size < 3:
+        raise ValueError("too few points between start and stop")
+    final = np.interp(stop, times, values)
+    away = window[np.abs(values[window] - final) > tolerance]
+    if away.size == 0:
+        return 0.0
+    return float(times[away[-1]] - start)
+
+
+def loop_gain(vin, top_before, top_held, held):
+    """beta A of the loop from two inputs: beta from the top-plate step before release, A from the held error.
+
+    Each argument is a pair (for a positive and a negative input), so that offsets cancel. Before
+    release the top plates carry -(Cs + Cf)/Ctot = -2 beta of the input; at the hold they carry the
+    error that the frozen loop leaves, -residue / A. A negative result means the loop overshot."""
+    step = vin[0] - vin[1]
+    if step == 0:
+        raise ValueError("the two inputs are equal")
+    error = top_held[0] - top_held[1]
+    if error == 0:
+        raise ValueError("no error at the top plates, beta A is unbounded")
+    beta = -(top_before[0] - top_before[1]) / (2 * step)
+    if beta <= 0:
+        raise ValueError(f"the top plates moved with the input (beta {beta:.3f}), not against it")
+    return float(beta * -(held[0] - held[1]) / error)

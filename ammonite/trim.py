@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -43,16 +44,15 @@ xcore VINP VINN VREFP VREFN CLK EN
 + TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0
 + TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0 TRIM4_3 TRIM4_2 TRIM4_1 TRIM4_0
 + D1UP D1DN D2UP D2DN D3UP D3DN D4UP D4DN FLOW FMID FHIGH ENR VDDA 0 adc_core
-ahold [xcore.p1 xcore.p2] [p1_edge p2_edge] hold_in
-.model hold_in adc_bridge in_low=0.6 in_high=0.6
+ahold [xcore.p1e xcore.p2e] [p1_edge p2_edge] hold_in
+.model hold_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 
-* the benches' solver settings: relaxed tolerances stopped a transient here
+* the benches' solver settings
 .option method=gear rshunt=1e12
 .save v(xcore.r{stage}p) v(xcore.r{stage}n)
-.tran 100p {stop}n
+.tran 100p {stop}n 0 35p
 
 .control
-set xtrtol=7
 run
 wrdata common.txt (v(xcore.r{stage}p)+v(xcore.r{stage}n))/2
 eprvcd p1_edge p2_edge > phases.vcd
@@ -73,14 +73,15 @@ def ties(codes):
 def held_common(folder, stage, cycles):
     """Residue common mode of a stage at the end of its hold, averaged over the last cycles."""
     changes = vcd.read(folder / "phases.vcd", ["p1_edge", "p2_edge"])
-    # Odd stages are held until P1 rises again, even stages until P2 rises.
-    ends = vcd.edges(changes["p1_edge" if stage % 2 else "p2_edge"])[-cycles:]
+    # An odd stage's hold ends where the even stages sample, as P2E falls, and
+    # an even stage's where P1E falls; the amplifier precharges soon after.
+    ends = vcd.edges(changes["p2_edge" if stage % 2 else "p1_edge"], rising=False)[-cycles:]
     if len(ends) < cycles:
         raise ValueError(f"stage {stage}: fewer than {cycles} hold ends")
     data = np.loadtxt(folder / "common.txt", ndmin=2)
     if data.shape[1] != 2:
         raise ValueError("common.txt: expected two columns")
-    return float(np.mean(np.interp(np.array(ends) - 0.3e-9, data[:, 0], data[:, 1])))
+    return float(np.mean(np.interp(np.array(ends) - 0.1e-9, data[:, 0], data[:, 1])))
 
 
 def simulate(folder, stage, codes, cycles=3):
@@ -96,26 +97,36 @@ def simulate(folder, stage, codes, cycles=3):
     return held_common(folder, stage, cycles)
 
 
-def search(work):
-    """Codes of stages 1 to 4 in turn, each behind its trimmed predecessors, by bisection on a monotonic common mode."""
+def search(work, workers=3):
+    """Codes of stages 1 to 4 in turn, each behind its trimmed predecessors.
+
+    The held common mode falls as the code rises, so a coarse round of three codes brackets the
+    target and a fine round tries the codes inside the bracket; the runs of a round go in parallel."""
     codes = [1 << (BITS - 1)] * STAGES
     tried = {}
+    top = (1 << BITS) - 1
     for stage in range(1, STAGES + 1):
-        low, high = 0, (1 << BITS) - 1
         results = {}
-        for code in (low, high):
-            codes[stage - 1] = code
-            results[code] = simulate(work / f"stage{stage}_code{code}", stage, codes)
-        rising = results[high] > results[low]
-        while high - low > 1:
-            middle = (low + high) // 2
-            codes[stage - 1] = middle
-            results[middle] = simulate(work / f"stage{stage}_code{middle}", stage, codes)
-            if (results[middle] < TARGET) == rising:
-                low = middle
-            else:
-                high = middle
-        codes[stage - 1] = min((low, high), key=lambda code: abs(results[code] - TARGET))
+
+        def run(candidates):
+            fresh = [code for code in candidates if code not in results]
+            def one(code):
+                trial = list(codes)
+                trial[stage - 1] = code
+                return code, simulate(work / f"stage{stage}_code{code}", stage, trial)
+            with ThreadPoolExecutor(max_workers=workers) as pool:
+                results.update(pool.map(one, fresh))
+
+        run([4, 8, 12])
+        rising = results[12] > results[4]
+        above = sorted(code for code in results if (results[code] > TARGET) != rising)
+        below = sorted(code for code in results if (results[code] > TARGET) == rising)
+        low = max(above) if above else 0
+        high = min(below) if below else top
+        run([code for code in (low, high) if code not in results])
+        run(list(range(low + 1, high))[:workers] if high - low <= workers + 1 else
+            [low + (high - low) * step // (workers + 1) for step in range(1, workers + 1)])
+        codes[stage - 1] = min(sorted(results), key=lambda code: abs(results[code] - TARGET))
         tried[stage] = results
     return codes, tried
 

@@ -24,15 +24,12 @@ vinput_n input_n_source 0 {input_cm-0.1}
 .meas tran idle_ua param='-1e6*idle_current'
 
 * Boosted gates and dynamic latches float at DC, so rshunt gives the
-* operating point a path to ground. xtrtol is compared with a finer run in
-* the README (Run time).
+* operating point a path to ground. Gear with a 35 ps step limit and the
+* trtol of 1 that the logic bridges set, because a looser step control lets a
+* step jump the comparator strobe and the run stops with "timestep too
+* small". The settings are compared with a finer run by make record-solver.
 .option method=gear rshunt=1e12
 .save i(vsupply)
-.tran 100p 560n
-
-.control
-* keep trtol at its default of 7; the logic bridges would lower it to 1
-set xtrtol=7
-.endc
+.tran 100p 560n 0 35p
 
 .end

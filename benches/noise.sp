@@ -28,7 +28,7 @@ vinput_n input_n_source 0 0.6
 rinput_p input_p_source VINP 50
 rinput_n input_n_source VINN 50
 
-xvcmi VCMI P1 P2 VDDA 0 vcmi_gen
+xvcmi VCMI P1 P2 VDDA VREFP VREFN VDDA 0 vcmi_gen
 xsp VINP TOPP VCMI BP1 BP2 BP3 BP4 BPF BKP TRK TRK VDDA 0 sample_switch
 xsn VINN TOPN VCMI BN1 BN2 BN3 BN4 BNF BKN TRK TRK VDDA 0 sample_switch
 xcap TOPP TOPN BP1 BP2 BP3 BP4 BPF BN1 BN2 BN3 BN4 BNF 0 mdac_caps

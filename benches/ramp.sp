@@ -23,15 +23,15 @@ vinput_n input_n_source 0 pwl(0 {input_cm+half_scale} {ramp_start} {input_cm+hal
 + {ramp_stop} {input_cm-half_scale})
 
 * Boosted gates and dynamic latches float at DC, so rshunt gives the
-* operating point a path to ground. xtrtol is compared with a finer run in
-* the README (Run time).
+* operating point a path to ground. Gear with a 35 ps step limit and the
+* trtol of 1 that the logic bridges set, because a looser step control lets a
+* step jump the comparator strobe and the run stops with "timestep too
+* small". The settings are compared with a finer run by make record-solver.
 .option method=gear rshunt=1e12
 .save v(input_p_source) v(input_n_source) v(xadc.xcore.r1p) v(xadc.xcore.r1n)
-.tran 100p 1410n
+.tran 100p 1410n 0 35p
 
 .control
-* keep trtol at its default of 7; the logic bridges would lower it to 1
-set xtrtol=7
 run
 * stage-1 residue in the hold of cycle 70, an analog figure beside the counts;
 * measured here, as a .meas line would make batch mode run the transient twice

@@ -26,20 +26,30 @@ vinput_n input_n_source 0 pwl(0 0.775 90n 0.775 90.1n 0.675 100n 0.675 100.1n 0.
 aphase [xadc.xcore.p2 xadc.xcore.amp1 xadc.xcore.p2e] [dflip drelease dhold] probe_in
 
 * Boosted gates and dynamic latches float at DC, so rshunt gives the
-* operating point a path to ground. xtrtol is compared with a finer run in
-* the README (Run time).
+* operating point a path to ground. Gear with a 35 ps step limit and the
+* trtol of 1 that the logic bridges set, because a looser step control lets a
+* step jump the comparator strobe and the run stops with "timestep too
+* small". The settings are compared with a finer run by make record-solver.
 .option method=gear rshunt=1e12
-.save v(input_p_source) v(input_n_source) v(xadc.xcore.r1p) v(xadc.xcore.r1n)
-.tran 100p 152n
+.save v(vsupply) i(vsupply) v(input_p_source) v(input_n_source) v(xadc.xcore.r1p) v(xadc.xcore.r1n) v(xadc.xcore.r2p) v(xadc.xcore.r2n)
++ v(xadc.xcore.xstage1.topp) v(xadc.xcore.xstage1.topn)
+.tran 100p 152n 0 35p
 
 .control
-* keep trtol at its default of 7; the logic bridges would lower it to 1
-set xtrtol=7
 run
 wrdata input.txt v(input_p_source)-v(input_n_source)
 wrdata residue.txt v(xadc.xcore.r1p)-v(xadc.xcore.r1n)
 wrdata common.txt (v(xadc.xcore.r1p)+v(xadc.xcore.r1n))/2
+wrdata residue2.txt v(xadc.xcore.r2p)-v(xadc.xcore.r2n)
+wrdata common2.txt (v(xadc.xcore.r2p)+v(xadc.xcore.r2n))/2
+wrdata top.txt v(xadc.xcore.xstage1.topp)-v(xadc.xcore.xstage1.topn)
 eprvcd dclk dsample dflip drelease dhold > phases.vcd
+
+* supply power over the seven measured cycles
+let supply_power = -v(vsupply)*i(vsupply)
+meas tran supply_w avg supply_power from=82n to=152n
+let supply_mw = 1000*supply_w
+print supply_mw
 .endc
 
 .end

@@ -21,15 +21,15 @@ vinput_p input_p_source 0 sin({input_cm} {amplitude/2} {frequency})
 vinput_n input_n_source 0 sin({input_cm} {-amplitude/2} {frequency})
 
 * Boosted gates and dynamic latches float at DC, so rshunt gives the
-* operating point a path to ground. xtrtol is compared with a finer run in
-* the README (Run time).
+* operating point a path to ground. Gear with a 35 ps step limit and the
+* trtol of 1 that the logic bridges set, because a looser step control lets a
+* step jump the comparator strobe and the run stops with "timestep too
+* small". The settings are compared with a finer run by make record-solver.
 .option method=gear rshunt=1e12
 .save v(input_p_source) v(input_n_source) v(xadc.xcore.vcmi)
-.tran 100p 480n
+.tran 100p 480n 0 35p
 
 .control
-* keep trtol at its default of 7; the logic bridges would lower it to 1
-set xtrtol=7
 run
 wrdata input.txt v(input_p_source)-v(input_n_source)
 wrdata vcmi.txt v(xadc.xcore.vcmi)

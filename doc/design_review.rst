@@ -107,10 +107,10 @@ built.
      - Misses the 30-minute aim, risks time-outs
      - The ramp's CPU time at ss_cold is measured and each long bench gets
        twice that figure as its time-out. Each deck runs its transient once
-       (its measures sit in the .control section) with trtol kept at 7.
+       (its measures sit in the .control section).
      - ``make record-ramp-time`` (one thread at ss_cold), ``make
-       record-solver`` (the effect of trtol on the stage-1 figures) and the
-       CI time, all in the README
+       record-solver`` (the solver setting against a finer run) and the CI
+       time, all in the README
    * - R13
      - Comparators evaluating directly at the next stage's sampling edge kick
        the held residue and load it heavily.
@@ -118,3 +118,153 @@ built.
      - Comparators evaluate charge sampled at the sampling edge, and their
        input capacitance is part of the stage input.
      - The hold_drift row and the conversion rows
+   * - R14
+     - The held gain is 2 beta A / (1 + beta A) times one plus the overshoot,
+       and the overshoot grows with beta A, so a floor on beta A alone does
+       not bound the gain.
+     - Blocks residue_gain
+     - A damped loop, settled before its freeze: the residue amplifier was
+       redesigned (doc/failures.rst, note 36).
+     - stage_gain printing beta A, the freeze and the first-peak time at
+       each corner (``make record-stage-gain``), the step response of
+       ``make record-step``, and residue_gain
+   * - R15
+     - A freeze timed by X and Y falling lands at 0.58 to 0.66 of the peak
+       time at ss_cold if the reset level holds gm/Id.
+     - Blocks residue_gain in the underdamped regime
+     - The loop is in the damped regime, where the freeze time hardly moves
+       the gain; the reset level sits a fixed 0.63 V below VDDA.
+     - The freeze and first-peak times printed by stage_gain at each corner
+   * - R16
+     - Freezing 15 % early costs 1.4 to 2.3 % of gain in every stage, which
+       spends the mismatch budget.
+     - Likely misses conversion_mismatch
+     - Held-gain targets of 1.5 % at every corner and 0.5 % at tt.
+     - residue_gain at the corners, and conversion_mismatch
+   * - R17
+     - A held common mode 0.1 V from 0.6 V moves the next stage's top plates
+       by 45 mV, about 3.6 % of its gain.
+     - Likely misses conversion at the corners
+     - The trim sets 0.6 V at tt; the held common mode must stay within
+       40 mV of it, or stages 2 to 4 must reject it.
+     - stage_gain printing the held common mode and gain of stages 1 and 2.
+       Stage 1 holds 0.505 V at ss_cold, outside the 40 mV (pending row
+       residue_common_mode).
+   * - R18
+     - Eleven ramp-length transients and the other benches need about 347
+       CPU-minutes at 1.3 s/ns against 240.
+     - Misses the 30-minute aim
+     - The model's agreement is read from the ramp's own transient, and the
+       budget asks for about 0.9 s/ns.
+     - ``make record-ramp-time`` and the CI time in the README
+   * - R19
+     - The strobe fired 0.05 ns after P1 fell, while the comparators' input
+       side was still being pulled, and tripped at +0.221 V at tt.
+     - Blocks conversion
+     - Each strobe waits for its own tracking phase to fall and follows the
+       input pull by two gate delays.
+     - ``make record-comparator`` (comparator bench behind the real
+       phase_gen at the three corners) and ``make record-threshold``
+
+The review of the first whole circuit measured the faults below on a copy,
+outside CI. Each row gives the fix made here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The amplifier loop was overdamped and froze on its rising edge: gains
+       of 1.69, 1.31 and 1.91 at tt, ss_cold and ff_hot.
+     - Blocks residue_gain and conversion
+     - The amplifier redesign of doc/failures.rst, note 36.
+     - residue_gain, ``make record-stage-gain``
+   * - C2
+     - A floating bootstrap base kicked below ground made the transient
+       stop with "timestep too small".
+     - Blocks conversion_tt and power
+     - The bases are held until the gate has risen (note 31).
+     - benches/blocks/sample_switch_boot.sp at the three corners; every
+       whole-ADC bench in CI
+   * - C3
+     - Gear with a 100 ps step limit left 10.5 mV of error on the stage-2
+       residue and took 2.1 s of CPU per simulated ns.
+     - Costs accuracy and CI time
+     - Trapezoidal integration with a 50 ps step limit ran past the old
+       stops but stopped at the new comparator strobe, so every whole-ADC
+       bench uses gear with a 35 ps step limit and trtol 1 (doc/failures.rst,
+       notes 49 and 50).
+     - ``make record-solver`` (doc/runs/solver_tt.txt)
+   * - C4
+     - CPU goes with device count and simulated time.
+     - Misses the 30-minute aim
+     - The top-plate switch lost its bootstrap (a transmission gate), and
+       each bench keeps only the cycles that its figure needs.
+     - ``make record-ramp-time`` and the CI time in the README
+   * - C5
+     - Power at tt was 1.027 mW.
+     - Misses the power row
+     - See the power row.
+     - The power row
+   * - C6
+     - vcmi_gen had static bias and sat near VDDA in power-down.
+     - Breaks the clock-scaled power and the tested wake-up level
+     - A switched-capacitor level with no static current, held at VSSA
+       while ENR is low (notes 33 and 34).
+     - benches/blocks/vcmi_settle.sp (start from VSSA), the startup row
+   * - C7
+     - The trim had never run with the benches' settings.
+     - Every bench used mid-scale codes
+     - ``make trim`` with the benches' solver settings.
+     - doc/runs/trim.txt and spice/trim.spice
+   * - C8
+     - The comparator thresholds were set by a race (R19).
+     - Blocks conversion
+     - As R19.
+     - As R19
+
+A second review of the plan worked the cases below by reading alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - No bench loads the extracted stage 1, so the conversion, gain and hold
+       rows could pass on the schematic while the drawn core fails them.
+     - Blocks sign-off of the drawn core
+     - ramp and stage_gain will load the extracted stage once it is drawn.
+     - Pending: the layout part in signoff/pending
+   * - P2
+     - One shared reset level cannot hold the gain of stages 2 to 4 when
+       the residue common mode they sample moves with the corner.
+     - Likely misses conversion at the corners
+     - The held common mode of stage 1 is within 11 mV of 0.6 V at tt and
+       ff_hot, but 0.505 V at ss_cold; a reset level that follows the
+       sampled common mode is not built.
+     - stage2_gain and stage2_cm_v of stage_gain; pending row
+       residue_common_mode
+   * - P3
+     - With CLK stopped before EN falls, the EN register never clears and the
+       macro never powers down.
+     - Misses power_down in use
+     - EN low is to clear the register and VALID asynchronously. Not built.
+     - Pending: the power_down row and the enable_clear part
+   * - P4
+     - After a long power-down VCMI could sit anywhere, a level no bench
+       starts from.
+     - Risks wrong codes flagged valid
+     - VCMI is held at VSSA while ENR is low, and the flying capacitors rest
+       charged, so every wake-up starts from VSSA.
+     - benches/blocks/vcmi_settle.sp (start from VSSA after a power-down)
+       and the wakeup bench

@@ -158,4 +158,141 @@ Conversion logic and simulation
     to 0.9 ns after a clock edge too, where the phases switch and the
     latches regenerate. The ramps at ss_cold and ff_hot and the five
     mismatch samples ran through. The cause in the circuit is not found
-    yet; the tt ramp rows and the power row stay open with it.
+    yet; the tt ramp rows and the power row stay open with it. The cause is
+   note 31, and the stops are gone.
+31. **Bootstrap bases kicked below ground.** The power bench at tt stopped
+    with "timestep too small" at 150.586 ns. At each track start TRKB
+    (SMPB) released the pull-down of BASE (TBASE) one inverter after the
+    phase rose, before GATE (TGATE) had turned on MB2 (MT2), so the base
+    floated while CB1 (CB2) charged the gate: -0.48 V at tt and -0.50 V at
+    ss_cold in benches/blocks/sample_switch_boot.sp. The pull-down is now
+    driven by PARK, which the phase holds high in the hold and the risen gate
+    pulls into TRKB. MB1 was widened to 4 um and MB4 narrowed to 0.5 um,
+    because a late release alone still left -0.14 V across the pull-down.
+    BASE stays above -18 mV at every corner, and the power bench at tt runs
+    through 400 ns.
+32. **Boosted gates above the models' VGB_MAX.** With the input at 0.8 V,
+    GATE reaches 1.88 V at ff_hot, 1.81 V at tt and 1.72 V at ss_cold. The
+    track time constant at ss_cold needs the boost: a 7 um CB1 brings GATE
+    to 1.61 V at ff_hot but gives 1.37 ns at ss_cold against 0.2 ns. This is
+    open.
+33. **Reset level loaded by the top-plate bootstraps.** A charge-shared
+    vcmi_gen could not hold its level, because each top-switch bootstrap
+    lifted its base from VSSA to VCMI in every track and drew about 25 uA
+    from VCMI. The reset level does not move with the signal, so the top
+    switch needs no bootstrap. It is now a transmission gate on SMP, and
+    VCMI carries no DC load.
+34. **Reset level that followed the threshold made the gain worse at the
+    corners.** With VCMI set by a replica of the input pair plus a fixed
+    overdrive, the redesigned amplifier of note 36 gave 1.79 at ss_cold
+    and collapsed to a held common mode of 0.12 V at ff_hot, where the
+    second stage ran far ahead of the first. Sweeps of an ideal reset level
+    showed that the gain holds 2 within 4 % at the three corners when VCMI
+    sits a fixed 0.63 V below VDDA (0.45 V at ss_cold, 0.57 V at tt,
+    0.69 V at ff_hot): the top plates then start near 0.65, 0.82 and 1.0 V.
+    vcmi_gen is now a switched-capacitor level, VDDA less a fraction of
+    VREFP - VREFN set by a capacitor ratio, with no static current.
+35. **"Timestep too small" in a stage bench without supply decoupling.** With
+    trapezoidal integration, a stage bench fed through 1 nH with no
+    capacitance on VDDA stopped at the supply node. The macro has 66 pF of
+    MIM on VDDA, and the bench got the same decoupling.
+36. **Residue amplifier redesigned for a loop that settles before its
+    freeze.** The first cut froze 0.82 ns after release, on the rising edge
+    of an overdamped response (notes 2, 6 and 7, and the stage gains of
+    1.69, 1.31 and 1.91). The first pair is now 12/0.4 um with a 3.5 kohm
+    rppd in its tail, so that its charge follows its overdrive, and a
+    22.7 kohm rppd between X and Y damps the loop. The second pair is
+    32/0.13 um on a 12.4 pF floor, so that the freeze comes from X and Y
+    falling and the trim legs degenerate the tail enough that the second
+    stage cannot outrun the first at ff_hot. The chord gain furthest from 2
+    is 2.046, 2.042 and 2.054 at tt, ss_cold and ff_hot with the trim code
+    fixed (doc/runs/stage_gain_corners.txt). Three earlier attempts are kept
+    below as notes 37 to 39; each gives the fitted input gain a.
+37. **Attempt: resistor-tailed pair on a 3 pF floor.** The second stage
+    spent the floor's charge 1 ns after release, before the loop had
+    settled, and the gain was 1.37 at tt with the top plates starting at
+    0.56 V.
+38. **Attempt: reset level tracking the threshold.** See note 34: 2.07 at
+    tt, 1.79 at ss_cold, collapse at ff_hot.
+39. **Attempt: second tail on a near-ground floor without degeneration.**
+    2.07, 1.85 and 2.05 at tt, ss_cold and ff_hot with an ideal reset level,
+    and a held common mode of 0.42 V at ss_cold.
+40. **Comparator thresholds set by the strobe racing the input pull.** STB1
+    and STB2 were the same inverter outputs as P2E and P1E, so the latch
+    fired while the input plates were still being pulled to VREFN, and the
+    stage-1 +Vref/4 comparator tripped at +0.221 V at tt and about +0.55 V
+    at ss_cold. Each strobe is now a NOR of the other phase's enable and its
+    own tracking phase, followed by two inverters, so it rises two gate
+    delays after the comparators' pull inverter at every corner. The stage
+    ties read within 4.7 mV at tt and ss_cold (make record-comparator).
+41. **Flash ties at +-Vref/2 about 7 mV off.** ``make record-comparator``
+    reads +6.99 and -7.14 mV at tt and +6.98 and -6.98 mV at ss_cold, against
+    5 mV. The error grows with the tie, about 3.5 %, which points to a
+    charge-transfer gain error rather than settling, and the reading moves by
+    about 3 mV with the step limit (note 44). The cause is not found, and it
+    is open; the flash sits behind four stages, so 7 mV there is 0.4 mV at
+    the input.
+42. **Stage ties 14.9 mV (odd) and 11.6 mV (even) too small at ff_hot.** The
+    flash ties at the same corner are within 6.1 mV. The cause is not found,
+    and it is open; the redundancy of the stages absorbs 100 mV.
+43. **A later odd strobe misses the deadline at ss_cold.** With a 1 um pair
+    in the odd strobe gate, the +Vref/4 comparator decided 14 ps after DL1
+    for a 10 mV input. The odd pair stays at 2 um, which leaves 60 ps, and
+    the even pair is 1 um, which leaves 40 ps.
+44. **Thresholds move 3 mV with the step limit.** At tt the flash ties read
+    +-3.5 mV with trap at 50 ps and +-6.5 mV at 10 ps, so a threshold figure
+    needs a 10 ps limit at about 3.5 times the CPU.
+45. **First decision after the operating point wrong by more than 40 mV at
+    ss_cold.** The latch drain nodes keep the asymmetry of a metastable
+    operating point through the first reset. The comparator bench lets every
+    comparator decide once before the cycle that it reads. The first
+    decisions after power-up in the wake-up bench are not checked for this.
+46. **Reset level slow to settle after enable.** The switched-capacitor
+    vcmi_gen moves most of the way in its first share, then creeps: at tt
+    it is still 12 mV short after five cycles in
+    benches/blocks/vcmi_settle.sp, against the 2 mV of the startup rule.
+    This is open.
+47. **Trim search reading the precharge.** The search read the held common
+    mode 0.3 ns before P1 rose, through a bridge with ngspice's default 1 ns
+    delay, and with the new phase generator that instant falls after the
+    amplifier has started to precharge: every code read 1.22 V. The search
+    now reads 0.1 ns before the next stage's sampling edge (P2E falling for
+    odd stages, P1E for even ones) through a bridge with a 10 ps delay.
+48. **Top plate slow to recover at ss_cold.** With the top-plate switch a
+    transmission gate (note 33), a 0.4 V step of the input lifts the top
+    plate through the capacitors, the NMOS half turns off and the PMOS half
+    is weak near the reset level, so the top plate settles slowly:
+    ``make record-settle`` gives a worst time constant of 0.94 ns and a
+    20.7 mV settling error at ss_cold, against 0.136 ns and 0.09 mV with
+    the bootstrapped top switch that drew its charge from VCMI. Stage 1
+    sees a slow input and is not affected at tt; stages 2 to 4 and the
+    49.7 MHz tone of the model bench are. A bootstrap whose base is taken
+    from VREFN instead of VCMI would give the top switch about 0.83 V of
+    gate drive without loading VCMI. This is open.
+49. **Transient stopped with "timestep too small" when a comparator resolved
+    from near balance.** With the new strobe timing the ramp at tt stopped
+    at 935.76 ns, a variant with gear at 395.77 ns and one with xmu = 0.45
+    at 255.76 ns, each 0.76 ns after the falling clock edge, where the odd
+    strobe fires, and a trim run stopped 0.8 ns after a rising edge, at the
+    even strobe. No node was reported. The trim case reproduces in 11 ns,
+    and it runs through with vntol = 10 uV or with abstol = 0.1 nA, not with
+    itl4 = 100 or gmin = 1e-11, but the tt ramp with both set still stopped
+    at 635.76 ns, and with the comparators' internal strobe driver made three
+    times weaker at 880.81 ns. The last accepted step before each stop shows
+    the comparator strobe rising 0.9 V in one 50 ps step with trapezoidal
+    ringing (-53 mV on the strobe, 10 mV above VDDA on its complement).
+    Gear with a 35 ps step limit and the relaxed vntol and abstol ran the tt
+    ramp through (38.4 min of CPU, 1 LSB, no reversal), but the relaxed
+    tolerances lost the operating point of mismatch sample 1 ("Transient op
+    failed"), which the default tolerances find, and mismatch sample 3 still
+    stopped at 775.78 ns, again at the strobe. Note 50 gives the setting now
+    used.
+50. **Steps that jumped the comparator strobe.** Before each stop the solver
+    had accepted a 50 ps step across the strobe edge, which takes about 20 ps,
+    because xtrtol kept trtol at 7 (note 28) and so let the truncation-error
+    control stretch the step over the edge. The benches now leave trtol at
+    the 1 that the logic bridges set, and use gear with a 35 ps step limit
+    and the default tolerances. The stage_gain bench at tt then takes 1.7
+    times the CPU (7.6 against 4.5 min), with the same figures within 0.1 %
+    of gain. ``make record-solver`` compares the setting with trapezoidal
+    integration at a 10 ps step limit.

@@ -12,7 +12,7 @@
 
 * clocking and reset level
 xphase CLK EN P1 P1E P2 P2E STB1 STB2 DL1 DL2 AMP1 AMP2 ENR VDDA VSSA phase_gen
-xvcmi  VCMI P1 P2 VDDA VSSA vcmi_gen
+xvcmi  VCMI P1 P2 ENR VREFP VREFN VDDA VSSA vcmi_gen
 
 * odd stages amplify in P2, even stages in P1
 xstage1 VINP VINN R1P R1N VCMI VREFP VREFN P1 P1E P2 STB1 DL1 AMP1

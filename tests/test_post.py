@@ -8,10 +8,20 @@ from pathlib import Path
 
 import numpy as np
 
-from ammonite import codes, post
+from ammonite import codes, post, residue
 
 PERIOD = 10e-9
 OFFSET = 5.3e-9
+
+
+def write_vcd(path, names, events):
+    """A VCD file of one-bit signals from (time, name, level) events, every signal 0 at the start."""
+    lines = ["$timescale 1 fs $end"]
+    lines += [f"$var wire 1 {chr(33 + index)} {name} $end" for index, name in enumerate(names)]
+    lines += ["$enddefinitions $end", "$dumpvars"] + [f"0{chr(33 + index)}" for index in range(len(names))] + ["$end"]
+    for time, name, level in sorted(events):
+        lines += [f"#{round(time * 1e15)}", f"{level}{chr(33 + names.index(name))}"]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def folder_with(code_of_sample, samples, first=8, extra_cycles=5, valid_from=0, vin=None, enable_from=0):
@@ -31,12 +41,7 @@ def folder_with(code_of_sample, samples, first=8, extra_cycles=5, valid_from=0, 
             events.append((start + 1e-9, name, value >> (5 - bit) & 1))
         events.append((start + 1e-9, "valid", flag))
         events.append((start + 0.5e-9, "denable", 1 if cycle >= enable_from else 0))
-    lines = ["$timescale 1 fs $end"]
-    lines += [f"$var wire 1 {chr(33 + index)} {name} $end" for index, name in enumerate(names)]
-    lines += ["$enddefinitions $end", "$dumpvars"] + [f"0{chr(33 + index)}" for index in range(len(names))] + ["$end"]
-    for time, name, level in sorted(events):
-        lines += [f"#{round(time * 1e15)}", f"{level}{chr(33 + names.index(name))}"]
-    (folder / "codes.vcd").write_text("\n".join(lines) + "\n")
+    write_vcd(folder / "codes.vcd", names, events)
     times = np.linspace(0, cycles * PERIOD, 4 * cycles + 1)
     values = vin(times) if vin else np.zeros_like(times)
     np.savetxt(folder / "input.txt", np.column_stack([times, values]))
@@ -101,6 +106,91 @@ class SupplyPostTest(unittest.TestCase):
         folder = folder_with(lambda k: 55, 10, extra_cycles=0, vin=lambda times: np.full_like(times, 0.29375))
         with self.assertRaises(ValueError):
             post.supply(folder, 82e-9, 28)
+
+
+def stage_gain_folder(input_gain=1.96, dac_gain=0.99, beta=0.4, loop=50.0, second_gain=2.0, drift=0.0, late_input=None):
+    """A run folder of the stage_gain bench: one input a cycle from cycle 8, a residue that settles with
+    a 0.2 ns time constant after release and freezes 1 ns later, and stage 2 behind it."""
+    folder = Path(tempfile.mkdtemp())
+    inputs = [-0.35, -0.15, -0.05, 0.05, 0.15, 0.35, 0.3]
+    first, cycles = 8, 8 + len(inputs) + 2
+    names = ["dclk", "dsample", "dflip", "drelease", "dhold"]
+    events = []
+    for cycle in range(cycles):
+        start = cycle * PERIOD
+        events += [(start, "dclk", 1), (start + PERIOD / 2, "dclk", 0)]
+        events += [(start + 0.2e-9, "dsample", 1), (start + 4.8e-9, "dsample", 0)]
+        events += [(start + 5.05e-9, "dflip", 1), (start + 9.9e-9, "dflip", 0)]
+        events += [(start + 6.1e-9, "drelease", 1), (start + 9.9e-9, "drelease", 0)]
+        events += [(start + 5.1e-9, "dhold", 1), (start + 9.8e-9, "dhold", 0)]
+    write_vcd(folder / "phases.vcd", names, events)
+
+    times = np.arange(0, cycles * PERIOD, 5e-12)
+    vin, res, top, second = (np.zeros_like(times) for _ in range(4))
+    for index, x in enumerate(inputs):
+        cycle = first + index
+        start = cycle * PERIOD
+        applied = late_input if (late_input is not None and index == 0) else x
+        vin[(times >= start) & (times < start + PERIOD)] = applied
+        final = input_gain * x - dac_gain * residue.decision(x) * 0.4
+        after = times - (start + 6.1e-9)
+        window = (times >= start + 5.05e-9) & (times < start + PERIOD + 5.05e-9)
+        settled = final * (1 - np.exp(-np.clip(after, 0, 1e-9) / 0.2e-9)) + drift * np.clip(after - 1e-9, 0, None) / 1e-9
+        res[window] = settled[window]
+        frozen = final * (1 - np.exp(-5.0))
+        top[window] = np.where(after[window] < 0, -2 * beta * x, -frozen / loop)
+        stage_two = second_gain * frozen - residue.decision(frozen) * 0.4
+        second[(times >= start + 9.8e-9) & (times < start + PERIOD + 9.8e-9)] = stage_two
+    for name, values in (("input", vin), ("residue", res), ("top", top), ("residue2", second),
+                         ("common", np.full_like(times, 0.6)), ("common2", np.full_like(times, 0.61))):
+        np.savetxt(folder / f"{name}.txt", np.column_stack([times, values]))
+    return folder
+
+
+class StageGainPostTest(unittest.TestCase):
+    def figures(self, **keywords):
+        return post.stage_gain(stage_gain_folder(**keywords), 82e-9, [-0.35, -0.15, -0.05, 0.05, 0.15, 0.35, 0.3])
+
+    def test_known_figures(self):
+        figures = self.figures()
+        frozen = 1 - np.exp(-5.0)
+        self.assertAlmostEqual(figures["input_gain"], 1.96 * frozen, places=4)
+        self.assertAlmostEqual(figures["dac_gain"], 0.99 * frozen, places=4)
+        self.assertAlmostEqual(figures["beta_a"], 20.0, places=2)
+        self.assertAlmostEqual(figures["stage2_gain"], 2.0, places=4)
+        self.assertAlmostEqual(figures["stage2_cm_v"], 0.61, places=6)
+        self.assertAlmostEqual(figures["residue_cm_v"], 0.6, places=6)
+        self.assertAlmostEqual(figures["first_peak_ns"], 1.0, delta=0.02)
+        largest = 1.96 * 0.35 - 0.99 * 0.4
+        self.assertAlmostEqual(figures["freeze_ns"], -0.2 * np.log(1e-3 / largest + np.exp(-5.0)), delta=0.01)
+        self.assertAlmostEqual(figures["hold_drift_mv"], 0.0, places=6)
+
+    def test_gain_halved_is_caught(self):
+        self.assertAlmostEqual(self.figures(input_gain=0.98, dac_gain=0.495)["input_gain"], 0.98 * (1 - np.exp(-5.0)), places=4)
+
+    def test_stage_two_gain_and_drift(self):
+        figures = self.figures(second_gain=1.9, drift=0.004)
+        self.assertAlmostEqual(figures["stage2_gain"], 1.9, places=4)
+        self.assertAlmostEqual(figures["hold_drift_mv"], 4.0 * (9.8 - 8.05), delta=0.05)
+
+    def test_overshoot_gives_negative_beta_a(self):
+        self.assertLess(self.figures(loop=-50.0)["beta_a"], 0)
+
+    def test_wrong_input_fails(self):
+        with self.assertRaises(ValueError):
+            self.figures(late_input=0.35)
+
+    def test_missing_file_fails(self):
+        folder = stage_gain_folder()
+        (folder / "top.txt").unlink()
+        with self.assertRaises(FileNotFoundError):
+            post.stage_gain(folder, 82e-9, [-0.35, -0.15, -0.05, 0.05, 0.15, 0.35, 0.3])
+
+    def test_garbled_file_fails(self):
+        folder = stage_gain_folder()
+        (folder / "residue2.txt").write_text("0 0.1\n1e-9 not-a-number\n")
+        with self.assertRaises(ValueError):
+            post.stage_gain(folder, 82e-9, [-0.35, -0.15, -0.05, 0.05, 0.15, 0.35, 0.3])
 
 
 if __name__ == "__main__":

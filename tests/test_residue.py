@@ -92,5 +92,53 @@ class WaveformTest(unittest.TestCase):
             residue.drift(self.times, self.times, 4e-9, 5e-9)
 
 
+class FitTest(unittest.TestCase):
+    def test_known_input_and_dac_gain(self):
+        residues = {x: 1.96 * x - 0.99 * residue.decision(x) * 0.4 + 0.003 for x in (-0.35, -0.15, -0.05, 0.05, 0.15, 0.35)}
+        a, b, offset = residue.fit(residues)
+        self.assertAlmostEqual(a, 1.96)
+        self.assertAlmostEqual(b, 0.99)
+        self.assertAlmostEqual(offset, 0.003)
+
+    def test_swapped_dac_sign_is_caught(self):
+        residues = {x: 2 * x + residue.decision(x) * 0.4 for x in (-0.35, -0.15, -0.05, 0.05, 0.15, 0.35)}
+        self.assertAlmostEqual(residue.fit(residues)[1], -1.0)
+
+    def test_one_segment_refused(self):
+        with self.assertRaises(ValueError):
+            residue.fit({-0.05: -0.1, 0.05: 0.1, 0.02: 0.04})
+
+    def test_too_few_inputs_refused(self):
+        with self.assertRaises(ValueError):
+            residue.fit({-0.05: -0.1, 0.35: 0.3})
+
+
+class LoopTest(unittest.TestCase):
+    times = np.linspace(0, 3e-9, 3001)
+
+    def test_freeze_time_known(self):
+        values = np.minimum(self.times, 1.2e-9) * 0.1 / 1.2e-9
+        self.assertAlmostEqual(residue.freeze_time(self.times, values, 0.2e-9, 3e-9), 1.2e-9 - 0.012e-9 - 0.2e-9, delta=2e-12)
+        self.assertAlmostEqual(residue.freeze_time(self.times, -values, 0.2e-9, 3e-9), 1.2e-9 - 0.012e-9 - 0.2e-9, delta=2e-12)
+
+    def test_frozen_from_the_start(self):
+        self.assertEqual(residue.freeze_time(self.times, np.full_like(self.times, 0.3), 0, 3e-9), 0.0)
+
+    def test_loop_gain_known(self):
+        # beta 0.4 and A 50: +-0.05 V in puts -+0.04 V on the top plates, 0.1 V out leaves 2 mV of error
+        self.assertAlmostEqual(residue.loop_gain((0.05, -0.05), (-0.04, 0.04), (-0.002, 0.002), (0.1, -0.1)), 20.0)
+
+    def test_overshoot_gives_negative_loop_gain(self):
+        self.assertLess(residue.loop_gain((0.05, -0.05), (-0.04, 0.04), (0.001, -0.001), (0.1, -0.1)), 0)
+
+    def test_wrong_sign_of_beta_refused(self):
+        with self.assertRaises(ValueError):
+            residue.loop_gain((0.05, -0.05), (0.04, -0.04), (-0.002, 0.002), (0.1, -0.1))
+
+    def test_equal_inputs_refused(self):
+        with self.assertRaises(ValueError):
+            residue.loop_gain((0.05, 0.05), (-0.04, 0.04), (-0.002, 0.002), (0.1, -0.1))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -46,31 +46,38 @@ class SearchTest(unittest.TestCase):
 
 
 class HeldCommonTest(unittest.TestCase):
-    def write(self, folder, p1_rises):
+    def write(self, folder, p2e_falls):
         lines = ["$timescale 1 fs $end", "$var wire 1 ! p1_edge $end", "$var wire 1 \" p2_edge $end",
                  "$enddefinitions $end", "$dumpvars", "0!", "0\"", "$end"]
-        for time in p1_rises:
-            lines += [f"#{round(time * 1e15)}", "1!", f"#{round((time + 4e-9) * 1e15)}", "0!"]
+        for time in p2e_falls:
+            lines += [f"#{round((time - 4.6e-9) * 1e15)}", "1\"", f"#{round(time * 1e15)}", "0\""]
         (folder / "phases.vcd").write_text("\n".join(lines) + "\n")
 
     def test_reads_before_each_edge(self):
         folder = Path(tempfile.mkdtemp())
-        self.write(folder, [10.5e-9, 20.5e-9, 30.5e-9])
+        self.write(folder, [9.8e-9, 19.8e-9, 29.8e-9])
         times = np.linspace(0, 40e-9, 4001)
-        # precharged to VDDA for 4 ns after each edge, held at 0.61 V before it
-        levels = np.where(((times - 0.5e-9) % 10e-9) < 4e-9, 1.2, 0.61)
+        # held at 0.61 V until just after each P2E fall, then precharged to VDDA
+        levels = np.where(((times - 0.2e-9) % 10e-9) < 9.65e-9, 0.61, 1.2)
         np.savetxt(folder / "common.txt", np.column_stack([times, levels]))
         self.assertAlmostEqual(trim.held_common(folder, 1, 3), 0.61, places=6)
 
+    def test_even_stage_reads_p1e(self):
+        folder = Path(tempfile.mkdtemp())
+        self.write(folder, [9.8e-9, 19.8e-9, 29.8e-9])
+        np.savetxt(folder / "common.txt", np.column_stack([[0, 4e-8], [0.6, 0.6]]))
+        with self.assertRaises(ValueError):
+            trim.held_common(folder, 2, 3)
+
     def test_missing_file(self):
         folder = Path(tempfile.mkdtemp())
-        self.write(folder, [10.5e-9, 20.5e-9, 30.5e-9])
+        self.write(folder, [9.8e-9, 19.8e-9, 29.8e-9])
         with self.assertRaises(OSError):
             trim.held_common(folder, 1, 3)
 
     def test_too_few_edges(self):
         folder = Path(tempfile.mkdtemp())
-        self.write(folder, [10.5e-9])
+        self.write(folder, [9.8e-9])
         np.savetxt(folder / "common.txt", np.column_stack([[0, 1e-8], [0.6, 0.6]]))
         with self.assertRaises(ValueError):
             trim.held_common(folder, 1, 3)

@@ -50,13 +50,13 @@ C {lab_pin.sym} 170 -170 0 1 {name=l21 lab=Y}
 C {lab_pin.sym} 130 -200 0 0 {name=l22 lab=ampd}
 C {lab_pin.sym} 170 -230 0 1 {name=l23 lab=VDDA}
 C {lab_pin.sym} 170 -200 0 1 {name=l24 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=M1 l=1.7u w=2.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=M1 l=0.4u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 1 {name=l25 lab=X}
 C {lab_pin.sym} -20 -50 0 0 {name=l26 lab=INP}
 C {lab_pin.sym} 20 -20 0 1 {name=l27 lab=tail1}
 C {lab_pin.sym} 20 -50 0 1 {name=l28 lab=VSSA}
-T {5 um2 for 3.5 mV sigma, long L slows X} 40 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 -50 0 0 {name=M2 l=1.7u w=2.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4.8 um2 for offset, wide for gm/Id near weak inversion} 40 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -50 0 0 {name=M2 l=0.4u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 -80 0 1 {name=l29 lab=Y}
 C {lab_pin.sym} 130 -50 0 0 {name=l30 lab=INN}
 C {lab_pin.sym} 170 -20 0 1 {name=l31 lab=tail1}
@@ -67,12 +67,20 @@ C {lab_pin.sym} 280 -200 0 0 {name=l34 lab=ampd}
 C {lab_pin.sym} 320 -230 0 1 {name=l35 lab=VDDA}
 C {lab_pin.sym} 320 -200 0 1 {name=l36 lab=VDDA}
 T {precharge tail} 340 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 50 0 0 {name=M5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 20 0 1 {name=l37 lab=tail1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 50 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 20 0 1 {name=l37 lab=tail1r}
 C {lab_pin.sym} 280 50 0 0 {name=l38 lab=ampd}
 C {lab_pin.sym} 320 80 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 320 50 0 1 {name=l40 lab=VSSA}
-T {tail switch, low drop} 340 0 0 0 0.2 0.2 {}
+T {tail switch, small beside R1} 340 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -80 0 0 {name=R1 w=0.5u l=6.5u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -110 0 0 {name=l200 lab=tail1}
+C {lab_pin.sym} 300 -50 0 0 {name=l201 lab=tail1r}
+T {3.5 kohm sets the pair's charge against its overdrive} 340 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RXY w=0.5u l=44u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -30 0 0 {name=l202 lab=X}
+C {lab_pin.sym} 1300 30 0 0 {name=l203 lab=Y}
+T {22.7 kohm damps the loop, no current as X and Y precharge together} 1140 60 0 0 0.2 0.2 {}
 T {second stage} 600 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPP l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -170 0 1 {name=l41 lab=OUTP}
@@ -85,13 +93,13 @@ C {lab_pin.sym} 770 -170 0 1 {name=l45 lab=OUTN}
 C {lab_pin.sym} 730 -200 0 0 {name=l46 lab=ampd}
 C {lab_pin.sym} 770 -230 0 1 {name=l47 lab=VDDA}
 C {lab_pin.sym} 770 -200 0 1 {name=l48 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -50 0 0 {name=M3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -50 0 0 {name=M3 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -80 0 1 {name=l49 lab=OUTN}
 C {lab_pin.sym} 580 -50 0 0 {name=l50 lab=X}
 C {lab_pin.sym} 620 -20 0 1 {name=l51 lab=tail2}
 C {lab_pin.sym} 620 -50 0 1 {name=l52 lab=VSSA}
-T {sets held output CM near 0.6 V} 640 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -50 0 0 {name=M4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {slews 280 fF per side in 1 ns} 640 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -50 0 0 {name=M4 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 -80 0 1 {name=l53 lab=OUTP}
 C {lab_pin.sym} 730 -50 0 0 {name=l54 lab=Y}
 C {lab_pin.sym} 770 -20 0 1 {name=l55 lab=tail2}
@@ -103,20 +111,20 @@ C {lab_pin.sym} 920 -230 0 1 {name=l59 lab=VDDA}
 C {lab_pin.sym} 920 -200 0 1 {name=l60 lab=VDDA}
 T {precharge tail} 940 -250 0 0 0.2 0.2 {}
 T {tail trim, parallel binary legs} 600 130 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=RB w=2u l=2.31u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=RB w=2u l=2u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 220 0 0 {name=l61 lab=tail2}
 C {lab_pin.sym} 600 280 0 0 {name=l62 lab=trim}
-T {base leg 300 ohm} 640 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 750 250 0 0 {name=RT0 w=0.5u l=2.31u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {base leg 295 ohm} 640 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 750 250 0 0 {name=RT0 w=0.5u l=2u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 750 220 0 0 {name=l63 lab=tail2}
 C {lab_pin.sym} 750 280 0 0 {name=l64 lab=leg0}
-T {unit leg 1.2 kohm} 790 200 0 0 0.2 0.2 {}
+T {unit leg 1.17 kohm} 790 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 730 380 0 0 {name=MT0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 750 350 0 1 {name=l65 lab=leg0}
 C {lab_pin.sym} 710 380 0 0 {name=l66 lab=T0}
 C {lab_pin.sym} 750 410 0 1 {name=l67 lab=trim}
 C {lab_pin.sym} 750 380 0 1 {name=l68 lab=VSSA}
-C {sg13g2_pr/rppd.sym} 900 250 0 0 {name=RT1 w=1u l=2.31u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 250 0 0 {name=RT1 w=1u l=2u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 220 0 0 {name=l69 lab=tail2}
 C {lab_pin.sym} 900 280 0 0 {name=l70 lab=leg1}
 T {unit x2} 940 200 0 0 0.2 0.2 {}
@@ -125,7 +133,7 @@ C {lab_pin.sym} 900 350 0 1 {name=l71 lab=leg1}
 C {lab_pin.sym} 860 380 0 0 {name=l72 lab=T1}
 C {lab_pin.sym} 900 410 0 1 {name=l73 lab=trim}
 C {lab_pin.sym} 900 380 0 1 {name=l74 lab=VSSA}
-C {sg13g2_pr/rppd.sym} 1050 250 0 0 {name=RT2 w=2u l=2.31u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1050 250 0 0 {name=RT2 w=2u l=2u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1050 220 0 0 {name=l75 lab=tail2}
 C {lab_pin.sym} 1050 280 0 0 {name=l76 lab=leg2}
 T {unit x4} 1090 200 0 0 0.2 0.2 {}
@@ -134,7 +142,7 @@ C {lab_pin.sym} 1050 350 0 1 {name=l77 lab=leg2}
 C {lab_pin.sym} 1010 380 0 0 {name=l78 lab=T2}
 C {lab_pin.sym} 1050 410 0 1 {name=l79 lab=trim}
 C {lab_pin.sym} 1050 380 0 1 {name=l80 lab=VSSA}
-C {sg13g2_pr/rppd.sym} 1200 250 0 0 {name=RT3 w=4u l=2.31u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 250 0 0 {name=RT3 w=4u l=2u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 220 0 0 {name=l81 lab=tail2}
 C {lab_pin.sym} 1200 280 0 0 {name=l82 lab=leg3}
 T {unit x8} 1240 200 0 0 0.2 0.2 {}
@@ -150,11 +158,11 @@ C {lab_pin.sym} 620 530 0 1 {name=l89 lab=tailcap}
 C {lab_pin.sym} 620 500 0 1 {name=l90 lab=VSSA}
 T {tail switch} 640 450 0 0 0.2 0.2 {}
 T {wire loads} 1400 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 -200 0 0 {name=CWX model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1400 -200 0 0 {name=CWX model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1400 -230 0 0 {name=l91 lab=X}
 C {lab_pin.sym} 1400 -170 0 0 {name=l92 lab=VSSA}
 T {routing} 1440 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 -200 0 0 {name=CWY model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 -200 0 0 {name=CWY model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1500 -230 0 0 {name=l93 lab=Y}
 C {lab_pin.sym} 1500 -170 0 0 {name=l94 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 1600 -200 0 0 {name=CWOUTP model=cparasitic C=4f spiceprefix=X}
@@ -163,19 +171,19 @@ C {lab_pin.sym} 1600 -170 0 0 {name=l96 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 1700 -200 0 0 {name=CWOUTN model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1700 -230 0 0 {name=l97 lab=OUTN}
 C {lab_pin.sym} 1700 -170 0 0 {name=l98 lab=VSSA}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CX model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CX model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l99 lab=X}
 C {lab_pin.sym} 1400 30 0 0 {name=l100 lab=VSSA}
-T {75 fF, freeze near the first peak} 1440 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1550 0 0 0 {name=CY model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+T {19 fF, sets when X and Y freeze the second pair} 1440 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1550 0 0 0 {name=CY model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1550 -30 0 0 {name=l101 lab=Y}
 C {lab_pin.sym} 1550 30 0 0 {name=l102 lab=VSSA}
 T {tail charge limit} 800 450 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 800 550 0 0 {name=CT model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 550 0 0 {name=CT model=cap_cmim w=90u l=90u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 520 0 0 {name=l103 lab=tailcap}
 C {lab_pin.sym} 800 580 0 0 {name=l104 lab=VSSA}
-T {3 pF bounds the charge the second stage can pull} 840 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 550 0 0 {name=MR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {12.4 pF floor, rises about 50 mV, lifts the tail at ff_hot} 840 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 550 0 0 {name=MR l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 520 0 1 {name=l105 lab=tailcap}
 C {lab_pin.sym} 980 550 0 0 {name=l106 lab=ampb}
 C {lab_pin.sym} 1020 580 0 1 {name=l107 lab=VSSA}

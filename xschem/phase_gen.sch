@@ -154,13 +154,13 @@ C {lab_pin.sym} 320 1550 2 0 {name=l93 lab=VSSA}
 C {lab_pin.sym} 320 1520 2 0 {name=l94 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1520 0 0 {name=MOP5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1550 2 0 {name=l95 lab=STB2}
-C {lab_pin.sym} 580 1520 0 0 {name=l96 lab=ODDB}
+C {lab_pin.sym} 580 1520 0 0 {name=l96 lab=STB2_READY_B}
 C {lab_pin.sym} 620 1490 2 0 {name=l97 lab=VDDA}
 C {lab_pin.sym} 620 1520 2 0 {name=l98 lab=VDDA}
-T {strobe rises with the early phase} 540 1570 0 0 0.2 0.2 {}
+T {drives four strobe inputs} 540 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1520 0 0 {name=MON5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1490 2 0 {name=l99 lab=STB2}
-C {lab_pin.sym} 880 1520 0 0 {name=l100 lab=ODDB}
+C {lab_pin.sym} 880 1520 0 0 {name=l100 lab=STB2_READY_B}
 C {lab_pin.sym} 920 1550 2 0 {name=l101 lab=VSSA}
 C {lab_pin.sym} 920 1520 2 0 {name=l102 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1520 0 0 {name=MOP6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -327,13 +327,13 @@ C {lab_pin.sym} 320 3050 2 0 {name=l215 lab=VSSA}
 C {lab_pin.sym} 320 3020 2 0 {name=l216 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 3020 0 0 {name=MEP5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 3050 2 0 {name=l217 lab=STB1}
-C {lab_pin.sym} 580 3020 0 0 {name=l218 lab=EVENB}
+C {lab_pin.sym} 580 3020 0 0 {name=l218 lab=STB1_READY_B}
 C {lab_pin.sym} 620 2990 2 0 {name=l219 lab=VDDA}
 C {lab_pin.sym} 620 3020 2 0 {name=l220 lab=VDDA}
-T {strobe rises with the early phase} 540 3070 0 0 0.2 0.2 {}
+T {drives seven strobe inputs} 540 3070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3020 0 0 {name=MEN5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2990 2 0 {name=l221 lab=STB1}
-C {lab_pin.sym} 880 3020 0 0 {name=l222 lab=EVENB}
+C {lab_pin.sym} 880 3020 0 0 {name=l222 lab=STB1_READY_B}
 C {lab_pin.sym} 920 3050 2 0 {name=l223 lab=VSSA}
 C {lab_pin.sym} 920 3020 2 0 {name=l224 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3020 0 0 {name=MEP6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -450,3 +450,77 @@ C {lab_pin.sym} 2080 3800 0 0 {name=l302 lab=AMP1B}
 C {lab_pin.sym} 2120 3830 2 0 {name=l303 lab=VSSA}
 C {lab_pin.sym} 2120 3800 2 0 {name=l304 lab=VSSA}
 T {falls before the next phase rises} 2040 3850 0 0 0.2 0.2 {}
+T {strobe waits for the phase itself} 540 1700 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1780 0 0 {name=MOSTBP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1810 2 0 {name=l305 lab=STB2_STACK}
+C {lab_pin.sym} 580 1780 0 0 {name=l306 lab=ODDB}
+C {lab_pin.sym} 620 1750 2 0 {name=l307 lab=VDDA}
+C {lab_pin.sym} 620 1780 2 0 {name=l308 lab=VDDA}
+T {1 um pair: stages 2 and 4 strobe 25 ps later} 540 1830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1780 0 0 {name=MOSTBP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1810 2 0 {name=l309 lab=STB2_READY}
+C {lab_pin.sym} 880 1780 0 0 {name=l310 lab=P2}
+C {lab_pin.sym} 920 1750 2 0 {name=l311 lab=STB2_STACK}
+C {lab_pin.sym} 920 1780 2 0 {name=l312 lab=VDDA}
+T {P2 arrives last, nearest the output} 840 1830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1780 0 0 {name=MOSTBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1750 2 0 {name=l313 lab=STB2_READY}
+C {lab_pin.sym} 1180 1780 0 0 {name=l314 lab=ODDB}
+C {lab_pin.sym} 1220 1810 2 0 {name=l315 lab=VSSA}
+C {lab_pin.sym} 1220 1780 2 0 {name=l316 lab=VSSA}
+T {quick reset at the phase end} 1140 1830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1780 0 0 {name=MOSTBN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1750 2 0 {name=l317 lab=STB2_READY}
+C {lab_pin.sym} 1480 1780 0 0 {name=l318 lab=P2}
+C {lab_pin.sym} 1520 1810 2 0 {name=l319 lab=VSSA}
+C {lab_pin.sym} 1520 1780 2 0 {name=l320 lab=VSSA}
+T {same as the other input} 1440 1830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1780 0 0 {name=MOSTBP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1810 2 0 {name=l321 lab=STB2_READY_B}
+C {lab_pin.sym} 1780 1780 0 0 {name=l322 lab=STB2_READY}
+C {lab_pin.sym} 1820 1750 2 0 {name=l323 lab=VDDA}
+C {lab_pin.sym} 1820 1780 2 0 {name=l324 lab=VDDA}
+T {FO 3 into the driver} 1740 1830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1780 0 0 {name=MOSTBN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1750 2 0 {name=l325 lab=STB2_READY_B}
+C {lab_pin.sym} 2080 1780 0 0 {name=l326 lab=STB2_READY}
+C {lab_pin.sym} 2120 1810 2 0 {name=l327 lab=VSSA}
+C {lab_pin.sym} 2120 1780 2 0 {name=l328 lab=VSSA}
+T {half the PMOS, for a balanced edge} 2040 1830 0 0 0.2 0.2 {}
+T {strobe waits for the phase itself} 540 3200 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3280 0 0 {name=MESTBP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3310 2 0 {name=l329 lab=STB1_STACK}
+C {lab_pin.sym} 580 3280 0 0 {name=l330 lab=EVENB}
+C {lab_pin.sym} 620 3250 2 0 {name=l331 lab=VDDA}
+C {lab_pin.sym} 620 3280 2 0 {name=l332 lab=VDDA}
+T {2 um pair: a later odd strobe misses the deadline at ss_cold} 540 3330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3280 0 0 {name=MESTBP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 3310 2 0 {name=l333 lab=STB1_READY}
+C {lab_pin.sym} 880 3280 0 0 {name=l334 lab=P1}
+C {lab_pin.sym} 920 3250 2 0 {name=l335 lab=STB1_STACK}
+C {lab_pin.sym} 920 3280 2 0 {name=l336 lab=VDDA}
+T {P1 arrives last, nearest the output} 840 3330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3280 0 0 {name=MESTBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3250 2 0 {name=l337 lab=STB1_READY}
+C {lab_pin.sym} 1180 3280 0 0 {name=l338 lab=EVENB}
+C {lab_pin.sym} 1220 3310 2 0 {name=l339 lab=VSSA}
+C {lab_pin.sym} 1220 3280 2 0 {name=l340 lab=VSSA}
+T {quick reset at the phase end} 1140 3330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3280 0 0 {name=MESTBN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 3250 2 0 {name=l341 lab=STB1_READY}
+C {lab_pin.sym} 1480 3280 0 0 {name=l342 lab=P1}
+C {lab_pin.sym} 1520 3310 2 0 {name=l343 lab=VSSA}
+C {lab_pin.sym} 1520 3280 2 0 {name=l344 lab=VSSA}
+T {same as the other input} 1440 3330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3280 0 0 {name=MESTBP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 3310 2 0 {name=l345 lab=STB1_READY_B}
+C {lab_pin.sym} 1780 3280 0 0 {name=l346 lab=STB1_READY}
+C {lab_pin.sym} 1820 3250 2 0 {name=l347 lab=VDDA}
+C {lab_pin.sym} 1820 3280 2 0 {name=l348 lab=VDDA}
+T {FO 3 into the driver} 1740 3330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3280 0 0 {name=MESTBN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 3250 2 0 {name=l349 lab=STB1_READY_B}
+C {lab_pin.sym} 2080 3280 0 0 {name=l350 lab=STB1_READY}
+C {lab_pin.sym} 2120 3310 2 0 {name=l351 lab=VSSA}
+C {lab_pin.sym} 2120 3280 2 0 {name=l352 lab=VSSA}
+T {half the PMOS, for a balanced edge} 2040 3330 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sample_switch.sch    bootstrapped bottom-plate and top-plate switches} -600 -400 0 0 0.5 0.5 {}
+T {sample_switch.sch    bootstrapped bottom-plate switches, top-plate gate} -600 -400 0 0 0.5 0.5 {}
 C {ipin.sym} -600 -300 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -600 -260 0 0 {name=p2 lab=TOP}
 C {ipin.sym} -600 -220 0 0 {name=p3 lab=VCMI}
@@ -46,12 +46,12 @@ C {sg13g2_pr/cap_cmim.sym} 0 720 0 0 {name=CB1 model=cap_cmim w=12u l=12u m=1 sp
 C {lab_pin.sym} 0 690 2 0 {name=l17 lab=BOOT}
 C {lab_pin.sym} 0 750 2 0 {name=l18 lab=BASE}
 T {220 fF against 40 fF of gate load} -60 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 720 0 0 {name=MB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 720 0 0 {name=MB1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 690 2 0 {name=l19 lab=BASE}
-C {lab_pin.sym} 280 720 0 0 {name=l20 lab=TRKB}
+C {lab_pin.sym} 280 720 0 0 {name=l20 lab=PARK}
 C {lab_pin.sym} 320 750 2 0 {name=l21 lab=VSSA}
 C {lab_pin.sym} 320 720 2 0 {name=l22 lab=VSSA}
-T {recharges CB1 in the hold} 240 770 0 0 0.2 0.2 {}
+T {recharges CB1, holds BASE against the GATE charge} 240 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 720 0 0 {name=MB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 690 2 0 {name=l23 lab=BASE}
 C {lab_pin.sym} 580 720 0 0 {name=l24 lab=GATE}
@@ -63,12 +63,12 @@ C {lab_pin.sym} 880 720 0 0 {name=l28 lab=GATE}
 C {lab_pin.sym} 920 690 2 0 {name=l29 lab=VDDA}
 C {lab_pin.sym} 920 720 2 0 {name=l30 lab=BOOT}
 T {well on BOOT} 840 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 720 0 0 {name=MB4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 720 0 0 {name=MB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 750 2 0 {name=l31 lab=GATE}
 C {lab_pin.sym} 1180 720 0 0 {name=l32 lab=HOLD}
 C {lab_pin.sym} 1220 690 2 0 {name=l33 lab=BOOT}
 C {lab_pin.sym} 1220 720 2 0 {name=l34 lab=BOOT}
-T {well on BOOT, 0.1 ns gate rise} 1140 770 0 0 0.2 0.2 {}
+T {well on BOOT, narrow so that MB1 holds BASE} 1140 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 720 0 0 {name=MB5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 690 2 0 {name=l35 lab=HOLD}
 C {lab_pin.sym} 1480 720 0 0 {name=l36 lab=TRK}
@@ -94,6 +94,18 @@ C {lab_pin.sym} 20 980 2 0 {name=l50 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 300 980 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 300 950 2 0 {name=l51 lab=GATE}
 C {lab_pin.sym} 300 1010 2 0 {name=l52 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 980 0 0 {name=MB9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1010 2 0 {name=l121 lab=PARK}
+C {lab_pin.sym} 580 980 0 0 {name=l122 lab=TRK}
+C {lab_pin.sym} 620 950 2 0 {name=l123 lab=VDDA}
+C {lab_pin.sym} 620 980 2 0 {name=l124 lab=VDDA}
+T {one 4 um gate to charge in the hold} 540 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 980 0 0 {name=MB10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 950 2 0 {name=l125 lab=PARK}
+C {lab_pin.sym} 880 980 0 0 {name=l126 lab=GATE}
+C {lab_pin.sym} 920 1010 2 0 {name=l127 lab=TRKB}
+C {lab_pin.sym} 920 980 2 0 {name=l128 lab=VSSA}
+T {source on TRKB, so no fight at the end} 840 1030 0 0 0.2 0.2 {}
 T {bottom-plate switches} 0 1080 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1180 0 0 {name=MS1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1150 2 0 {name=l53 lab=B1}
@@ -131,65 +143,19 @@ T {120 fF of flash inputs} 1440 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 1180 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1800 1150 2 0 {name=l77 lab=VIN}
 C {lab_pin.sym} 1800 1210 2 0 {name=l78 lab=VSSA}
-T {top-plate bootstrap} 0 1280 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1380 0 0 {name=CB2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1350 2 0 {name=l79 lab=TBOOT}
-C {lab_pin.sym} 0 1410 2 0 {name=l80 lab=TBASE}
-T {100 fF against 15 fF of gate load} -60 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1380 0 0 {name=MT1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1350 2 0 {name=l81 lab=TBASE}
-C {lab_pin.sym} 280 1380 0 0 {name=l82 lab=SMPB}
-C {lab_pin.sym} 320 1410 2 0 {name=l83 lab=VSSA}
-C {lab_pin.sym} 320 1380 2 0 {name=l84 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1380 0 0 {name=MT2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1350 2 0 {name=l85 lab=TBASE}
-C {lab_pin.sym} 580 1380 0 0 {name=l86 lab=TGATE}
-C {lab_pin.sym} 620 1410 2 0 {name=l87 lab=VCMI}
-C {lab_pin.sym} 620 1380 2 0 {name=l88 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1380 0 0 {name=MT3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1410 2 0 {name=l89 lab=TBOOT}
-C {lab_pin.sym} 880 1380 0 0 {name=l90 lab=TGATE}
-C {lab_pin.sym} 920 1350 2 0 {name=l91 lab=VDDA}
-C {lab_pin.sym} 920 1380 2 0 {name=l92 lab=TBOOT}
-T {well on TBOOT} 840 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1380 0 0 {name=MT4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1410 2 0 {name=l93 lab=TGATE}
-C {lab_pin.sym} 1180 1380 0 0 {name=l94 lab=THOLD}
-C {lab_pin.sym} 1220 1350 2 0 {name=l95 lab=TBOOT}
-C {lab_pin.sym} 1220 1380 2 0 {name=l96 lab=TBOOT}
-T {well on TBOOT} 1140 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1380 0 0 {name=MT5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1350 2 0 {name=l97 lab=THOLD}
-C {lab_pin.sym} 1480 1380 0 0 {name=l98 lab=SMP}
-C {lab_pin.sym} 1520 1410 2 0 {name=l99 lab=TBASE}
-C {lab_pin.sym} 1520 1380 2 0 {name=l100 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1380 0 0 {name=MT6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1410 2 0 {name=l101 lab=THOLD}
-C {lab_pin.sym} 1780 1380 0 0 {name=l102 lab=SMP}
-C {lab_pin.sym} 1820 1350 2 0 {name=l103 lab=VDDA}
-C {lab_pin.sym} 1820 1380 2 0 {name=l104 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1380 0 0 {name=MT7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1350 2 0 {name=l105 lab=TGATE}
-C {lab_pin.sym} 2080 1380 0 0 {name=l106 lab=VDDA}
-C {lab_pin.sym} 2120 1410 2 0 {name=l107 lab=TCLAMP}
-C {lab_pin.sym} 2120 1380 2 0 {name=l108 lab=VSSA}
-T {cascode keeps VDS under VDDA} 2040 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1640 0 0 {name=MT8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1610 2 0 {name=l109 lab=TCLAMP}
-C {lab_pin.sym} -20 1640 0 0 {name=l110 lab=SMPB}
-C {lab_pin.sym} 20 1670 2 0 {name=l111 lab=VSSA}
-C {lab_pin.sym} 20 1640 2 0 {name=l112 lab=VSSA}
-T {opens the top plate first} -60 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1640 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 300 1610 2 0 {name=l113 lab=TGATE}
-C {lab_pin.sym} 300 1670 2 0 {name=l114 lab=VSSA}
 T {top-plate switch} 0 1740 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1840 0 0 {name=MT9 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1810 2 0 {name=l115 lab=TOP}
-C {lab_pin.sym} -20 1840 0 0 {name=l116 lab=TGATE}
+C {lab_pin.sym} -20 1840 0 0 {name=l116 lab=SMP}
 C {lab_pin.sym} 20 1870 2 0 {name=l117 lab=VCMI}
 C {lab_pin.sym} 20 1840 2 0 {name=l118 lab=VSSA}
-T {250 ohm at ss_cold, since a plain gate is off near 0.55 V} -60 1890 0 0 0.2 0.2 {}
+T {VCMI sits at 0.45 to 0.69 V, so the NMOS carries the gate} -60 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1840 0 0 {name=MT12 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1810 2 0 {name=l140 lab=TOP}
+C {lab_pin.sym} 580 1840 0 0 {name=l141 lab=SMPB}
+C {lab_pin.sym} 620 1870 2 0 {name=l142 lab=VCMI}
+C {lab_pin.sym} 620 1840 2 0 {name=l143 lab=VDDA}
+T {1.6 kohm with MT9 at 0.45 V, ss_cold} 540 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 1840 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 300 1810 2 0 {name=l119 lab=TOP}
 C {lab_pin.sym} 300 1870 2 0 {name=l120 lab=VSSA}

@@ -8,7 +8,7 @@ sample_switch settle
 .include $ROOT/build/netlist/sample_switch.spice
 .param vdd=1.2
 .param vcm=0.5
-.option method=gear reltol=1e-4
+.option method=trap
 
 * supplies
 vsup supply 0 {vdd}
@@ -54,7 +54,7 @@ bdi di 0 v=v(vin)-v(vcmi)
 bdv dv 0 v=v(vin)
 
 .save v(d1) v(df) v(dk) v(di) v(dv) v(trk) v(smp) v(top) v(b1) v(bk) v(vin)
-.tran 2p 80n
+.tran 2p 80n 0 5p
 
 .control
 run
@@ -80,6 +80,7 @@ end
 
 * time constant from 10 mV steps inside the track
 let tau_max = 0
+let missed_crossings = 0
 foreach tstep 32.8e-9 42.8e-9 52.8e-9 62.8e-9 72.8e-9
   let first = floor($tstep / step)
   let last = first + floor(1.8e-9 / step)
@@ -87,8 +88,12 @@ foreach tstep 32.8e-9 42.8e-9 52.8e-9 62.8e-9 72.8e-9
     let trace = v($node)
     let level = trace[first] + 0.632 * (trace[last] - trace[first])
     let index = first
-    while trace[index] < level
+    while (trace[index] < level) and (index < last)
       let index = index + 1
+    end
+    if index >= last
+      echo "no 63 % crossing after the step at $tstep on $node"
+      let missed_crossings = missed_crossings + 1
     end
     let tau = (index - first) * step
     if tau > tau_max
@@ -101,5 +106,6 @@ let tau_worst_ns = tau_max * 1e9
 let settle_error_mv = settle_max * 1e3
 print tau_worst_ns
 print settle_error_mv
+print missed_crossings
 .endc
 .end

@@ -1,6 +1,6 @@
-vcmi_gen start-up, edge levels, power and leakage
+vcmi_gen start-up from VSSA, edge levels, power and leakage
 * ==============================================================================
-* vcmi_settle.sp    vcmi_gen start-up from an empty node
+* vcmi_settle.sp    vcmi_gen start-up, power-down and wake-up
 * ==============================================================================
 
 .lib cornerMOSlv.lib mos_tt
@@ -8,9 +8,10 @@ vcmi_gen start-up, edge levels, power and leakage
 .lib cornerRES.lib res_typ
 .include $ROOT/build/netlist/vcmi_gen.spice
 .include $ROOT/build/netlist/sample_switch.spice
+.include $ROOT/build/netlist/mdac_caps.spice
 .include $ROOT/build/netlist/phase_gen.spice
 .param vdd=1.2
-.option method=gear reltol=1e-4
+.option method=trap
 
 * supply
 vsup vsup 0 {vdd}
@@ -18,119 +19,140 @@ rsup vsup vsup_l 1
 lsup vsup_l VDDA 1n
 vss VSSA 0 0
 
-* phases from phase_gen, clock rising at 2 ns
+* references through 50 ohm onto the core's decoupling
+vrefp refp_src 0 1.0
+rrefp refp_src VREFP 50
+vrefn refn_src 0 0.2
+rrefn refn_src VREFN 50
+xdecouple_p VREFP VSSA cap_cmim w=70u l=70u m=3
+xdecouple_n VREFN VSSA cap_cmim w=70u l=70u m=3
+
+* Clock rising at 2 ns. EN is high for twelve cycles from empty nodes, low
+* for eight, and high again from 201 ns, so the second start is from VSSA.
 vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rclk clk_src CLK 50
-ven en_src 0 pwl(0 {vdd} 124n {vdd} 124.1n 0)
+ven en_src 0 pwl(0 0 1n 0 1.1n {vdd} 121n {vdd} 121.1n 0 201n 0 201.1n {vdd})
 ren en_src EN 50
 xphase CLK EN P1 P1E P2 P2E STB1 STB2 DL1 DL2 AMP1 AMP2 ENR VDDA VSSA phase_gen
-cphase1 P1E VSSA 100f
-cphase2 P2E VSSA 100f
 
 * generator
 vgen VDDA vdda_gen 0
-xgen VCMI P1 P2 vdda_gen VSSA vcmi_gen
+xgen VCMI P1 P2 ENR VREFP VREFN vdda_gen VSSA vcmi_gen
 
-* six top plates on P1E and four on P2E, held sample switches
-vin vin VSSA 0.6
-xodd1 vin odd1 VCMI vin vin vin vin vin vin VSSA P1E VDDA VSSA sample_switch
-xodd2 vin odd2 VCMI vin vin vin vin vin vin VSSA P1E VDDA VSSA sample_switch
-xodd3 vin odd3 VCMI vin vin vin vin vin vin VSSA P1E VDDA VSSA sample_switch
-xodd4 vin odd4 VCMI vin vin vin vin vin vin VSSA P1E VDDA VSSA sample_switch
-xodd5 vin odd5 VCMI vin vin vin vin vin vin VSSA P1E VDDA VSSA sample_switch
-xodd6 vin odd6 VCMI vin vin vin vin vin vin VSSA P1E VDDA VSSA sample_switch
-xeven1 vin even1 VCMI vin vin vin vin vin vin VSSA P2E VDDA VSSA sample_switch
-xeven2 vin even2 VCMI vin vin vin vin vin vin VSSA P2E VDDA VSSA sample_switch
-xeven3 vin even3 VCMI vin vin vin vin vin vin VSSA P2E VDDA VSSA sample_switch
-xeven4 vin even4 VCMI vin vin vin vin vin vin VSSA P2E VDDA VSSA sample_switch
-codd1 odd1 VSSA 230f
-codd2 odd2 VSSA 230f
-codd3 odd3 VSSA 230f
-codd4 odd4 VSSA 230f
-codd5 odd5 VSSA 230f
-codd6 odd6 VSSA 230f
-ceven1 even1 VSSA 230f
-ceven2 even2 VSSA 230f
-ceven3 even3 VSSA 230f
-ceven4 even4 VSSA 230f
+* inputs, 0.2 V differential at 0.6 V
+vodd_p odd_p_src 0 0.7
+vodd_n odd_n_src 0 0.5
+veven_p even_p_src 0 0.7
+veven_n even_n_src 0 0.5
+rodd_p odd_p_src input_odd_p 50
+rodd_n odd_n_src input_odd_n 50
+reven_p even_p_src input_even_p 50
+reven_n even_n_src input_even_n 50
 
-* Each top plate is forced to its return level for 0.8 ns in the middle of its
-* hold, as the residue common mode leaves it after an amplification.
-vback_odd back_odd VSSA 0.72
-vback_even back_even VSSA 0.72
-vforce_odd force_odd VSSA pulse(0 1 8n 0.1n 0.1n 0.8n 10n)
-vforce_even force_even VSSA pulse(0 1 13n 0.1n 0.1n 0.8n 10n)
-.model return sw vt=0.5 vh=0.01 ron=20 roff=1e12
-sodd1 odd1 back_odd force_odd VSSA return
-sodd2 odd2 back_odd force_odd VSSA return
-sodd3 odd3 back_odd force_odd VSSA return
-sodd4 odd4 back_odd force_odd VSSA return
-sodd5 odd5 back_odd force_odd VSSA return
-sodd6 odd6 back_odd force_odd VSSA return
-seven1 even1 back_even force_even VSSA return
-seven2 even2 back_even force_even VSSA return
-seven3 even3 back_even force_even VSSA return
-seven4 even4 back_even force_even VSSA return
-.ic v(VCMI)=0 v(odd1)=0 v(odd2)=0 v(odd3)=0 v(odd4)=0 v(odd5)=0 v(odd6)=0 v(even1)=0 v(even2)=0 v(even3)=0 v(even4)=0
+* top-plate load
+* Stages 1, 3 and the flash sample on P1E, stages 2 and 4 on P2E, each
+* through its own switches onto its own MDAC array. The top plates float
+* through the hold and keep their charge, as in the stage.
+xstage1_p input_odd_p top_stage1_p VCMI b1_stage1_p b2_stage1_p b3_stage1_p b4_stage1_p bf_stage1_p bk_stage1_p P1 P1E VDDA VSSA sample_switch
+xstage1_n input_odd_n top_stage1_n VCMI b1_stage1_n b2_stage1_n b3_stage1_n b4_stage1_n bf_stage1_n bk_stage1_n P1 P1E VDDA VSSA sample_switch
+xstage1_caps top_stage1_p top_stage1_n b1_stage1_p b2_stage1_p b3_stage1_p b4_stage1_p bf_stage1_p b1_stage1_n b2_stage1_n b3_stage1_n b4_stage1_n bf_stage1_n VSSA mdac_caps
+cstage1_gate_p top_stage1_p VSSA 30f
+cstage1_gate_n top_stage1_n VSSA 30f
+cstage1_comparator_p bk_stage1_p VSSA 40f
+cstage1_comparator_n bk_stage1_n VSSA 40f
+xstage3_p input_odd_p top_stage3_p VCMI b1_stage3_p b2_stage3_p b3_stage3_p b4_stage3_p bf_stage3_p bk_stage3_p P1 P1E VDDA VSSA sample_switch
+xstage3_n input_odd_n top_stage3_n VCMI b1_stage3_n b2_stage3_n b3_stage3_n b4_stage3_n bf_stage3_n bk_stage3_n P1 P1E VDDA VSSA sample_switch
+xstage3_caps top_stage3_p top_stage3_n b1_stage3_p b2_stage3_p b3_stage3_p b4_stage3_p bf_stage3_p b1_stage3_n b2_stage3_n b3_stage3_n b4_stage3_n bf_stage3_n VSSA mdac_caps
+cstage3_gate_p top_stage3_p VSSA 30f
+cstage3_gate_n top_stage3_n VSSA 30f
+cstage3_comparator_p bk_stage3_p VSSA 40f
+cstage3_comparator_n bk_stage3_n VSSA 40f
+xflash_p input_odd_p top_flash_p VCMI b1_flash_p b2_flash_p b3_flash_p b4_flash_p bf_flash_p bk_flash_p P1 P1E VDDA VSSA sample_switch
+xflash_n input_odd_n top_flash_n VCMI b1_flash_n b2_flash_n b3_flash_n b4_flash_n bf_flash_n bk_flash_n P1 P1E VDDA VSSA sample_switch
+xflash_caps top_flash_p top_flash_n b1_flash_p b2_flash_p b3_flash_p b4_flash_p bf_flash_p b1_flash_n b2_flash_n b3_flash_n b4_flash_n bf_flash_n VSSA mdac_caps
+cflash_gate_p top_flash_p VSSA 30f
+cflash_gate_n top_flash_n VSSA 30f
+cflash_comparator_p bk_flash_p VSSA 40f
+cflash_comparator_n bk_flash_n VSSA 40f
+xstage2_p input_even_p top_stage2_p VCMI b1_stage2_p b2_stage2_p b3_stage2_p b4_stage2_p bf_stage2_p bk_stage2_p P2 P2E VDDA VSSA sample_switch
+xstage2_n input_even_n top_stage2_n VCMI b1_stage2_n b2_stage2_n b3_stage2_n b4_stage2_n bf_stage2_n bk_stage2_n P2 P2E VDDA VSSA sample_switch
+xstage2_caps top_stage2_p top_stage2_n b1_stage2_p b2_stage2_p b3_stage2_p b4_stage2_p bf_stage2_p b1_stage2_n b2_stage2_n b3_stage2_n b4_stage2_n bf_stage2_n VSSA mdac_caps
+cstage2_gate_p top_stage2_p VSSA 30f
+cstage2_gate_n top_stage2_n VSSA 30f
+cstage2_comparator_p bk_stage2_p VSSA 40f
+cstage2_comparator_n bk_stage2_n VSSA 40f
+xstage4_p input_even_p top_stage4_p VCMI b1_stage4_p b2_stage4_p b3_stage4_p b4_stage4_p bf_stage4_p bk_stage4_p P2 P2E VDDA VSSA sample_switch
+xstage4_n input_even_n top_stage4_n VCMI b1_stage4_n b2_stage4_n b3_stage4_n b4_stage4_n bf_stage4_n bk_stage4_n P2 P2E VDDA VSSA sample_switch
+xstage4_caps top_stage4_p top_stage4_n b1_stage4_p b2_stage4_p b3_stage4_p b4_stage4_p bf_stage4_p b1_stage4_n b2_stage4_n b3_stage4_n b4_stage4_n bf_stage4_n VSSA mdac_caps
+cstage4_gate_p top_stage4_p VSSA 30f
+cstage4_gate_n top_stage4_n VSSA 30f
+cstage4_comparator_p bk_stage4_p VSSA 40f
+cstage4_comparator_n bk_stage4_n VSSA 40f
+.ic v(VCMI)=0
 
-* replica threshold at 0.1 uA per square
-iref VDDA threshold 0.17u
-xthreshold threshold threshold VSSA VSSA sg13_lv_nmos w=2.9u l=1.7u ng=1 m=1
+.tran 10p 475n 0 50p uic
+.save v(VCMI) v(P1E) v(P2E) v(ENR) i(vgen)
 
-.tran 10p 180n uic
-.save v(VCMI) v(odd1) v(even1) v(P1E) v(P2E) v(threshold) i(vgen)
+.control
+run
 
-* level at the odd sampling edges
-.meas tran odd1 find v(odd1) when v(P1E)='vdd/2' fall=1
-.meas tran odd2 find v(odd1) when v(P1E)='vdd/2' fall=2
-.meas tran odd3 find v(odd1) when v(P1E)='vdd/2' fall=3
-.meas tran odd4 find v(odd1) when v(P1E)='vdd/2' fall=4
-.meas tran odd5 find v(odd1) when v(P1E)='vdd/2' fall=5
-.meas tran odd6 find v(odd1) when v(P1E)='vdd/2' fall=6
-.meas tran odd7 find v(odd1) when v(P1E)='vdd/2' fall=7
-.meas tran odd8 find v(odd1) when v(P1E)='vdd/2' fall=8
-.meas tran odd9 find v(odd1) when v(P1E)='vdd/2' fall=9
-.meas tran odd10 find v(odd1) when v(P1E)='vdd/2' fall=10
-.meas tran odd11 find v(odd1) when v(P1E)='vdd/2' fall=11
-.meas tran odd12 find v(odd1) when v(P1E)='vdd/2' fall=12
+* VCMI at each odd and even sampling edge after the wake-up at 202 ns
+* The dotted name keeps the per-edge reads out of the figures that make sim lists.
+let odd = vector(27)
+let even = vector(27)
+let k = 0
+while k < 27
+  let n = k + 1
+  let edge.level = -1
+  meas tran edge.level find v(VCMI) when v(P1E)=0.6 fall=$&n td=202n
+  let odd[k] = edge.level
+  let edge.level = -1
+  meas tran edge.level find v(VCMI) when v(P2E)=0.6 fall=$&n td=202n
+  let even[k] = edge.level
+  let k = k + 1
+end
+let missing_reads = (vecmin(odd) lt 0) + (vecmin(even) lt 0)
 
-* level at the even sampling edges
-.meas tran even1 find v(even1) when v(P2E)='vdd/2' fall=1
-.meas tran even2 find v(even1) when v(P2E)='vdd/2' fall=2
-.meas tran even3 find v(even1) when v(P2E)='vdd/2' fall=3
-.meas tran even4 find v(even1) when v(P2E)='vdd/2' fall=4
-.meas tran even5 find v(even1) when v(P2E)='vdd/2' fall=5
-.meas tran even6 find v(even1) when v(P2E)='vdd/2' fall=6
-.meas tran even7 find v(even1) when v(P2E)='vdd/2' fall=7
-.meas tran even8 find v(even1) when v(P2E)='vdd/2' fall=8
-.meas tran even9 find v(even1) when v(P2E)='vdd/2' fall=9
-.meas tran even10 find v(even1) when v(P2E)='vdd/2' fall=10
-.meas tran even11 find v(even1) when v(P2E)='vdd/2' fall=11
-.meas tran even12 find v(even1) when v(P2E)='vdd/2' fall=12
+* cycles until the odd level stays within 2 mV of its value 20 cycles later
+let startup_cycles = 0
+let k = 6
+while k >= 0
+  let span = odd[k,k+20]
+  if vecmax(abs(span - odd[k+20])) le 2e-3
+    let startup_cycles = k + 1
+  end
+  let k = k - 1
+end
+if startup_cycles eq 0
+  let startup_cycles = 99
+end
+let startup_odd_mv = (odd[4] - odd[24]) * 1e3
+let startup_even_mv = (even[4] - even[24]) * 1e3
 
-* distance from the last level, mV
-.meas tran error_odd3 param='abs(odd3 - odd12)*1000'
-.meas tran error_odd4 param='abs(odd4 - odd12)*1000'
-.meas tran error_even3 param='abs(even3 - even12)*1000'
-.meas tran error_even4 param='abs(even4 - even12)*1000'
-.meas tran step_odd param='(odd12 - odd11)*1000'
-.meas tran step_even param='(even12 - even11)*1000'
-.meas tran odd_minus_even param='(odd12 - even12)*1000'
+* levels after wake-up, and after the first start from empty nodes
+let vcmi_odd = odd[26]
+let vcmi_even = even[26]
+let odd_minus_even_mv = (odd[26] - even[26]) * 1e3
+let step_odd_mv = (odd[26] - odd[25]) * 1e3
+let first_start = -1
+meas tran first_start find v(VCMI) when v(P1E)=0.6 fall=12
+let first_minus_final_mv = (first_start - vcmi_odd) * 1e3
 
-* ripple within the last cycle
-.meas tran vcmi_max max v(VCMI) from=112n to=122n
-.meas tran vcmi_min min v(VCMI) from=112n to=122n
-.meas tran ripple_mv param='(vcmi_max - vcmi_min)*1000'
+* power-down level and leakage, clocked supply current
+let enr_low = -1
+let vcmi_down = -1
+meas tran enr_low find v(ENR) at=195n
+meas tran vcmi_down find v(VCMI) at=200n
+let idle_current = 0
+meas tran idle_current avg i(vgen) from=160n to=200n
+let leakage_na = idle_current * 1e9
+let clocked_current = 0
+meas tran clocked_current avg i(vgen) from=392n to=472n
+let clocked_ua = clocked_current * 1e6
 
-* replica threshold and overdrive
-.meas tran vth_replica find v(threshold) at=120n
-.meas tran overdrive param='odd12 - vth_replica'
-
-* clocked power over four cycles and leakage with the phases stopped
-.meas tran clocked_current avg i(vgen) from=82n to=122n
-.meas tran clocked_power_uw param='clocked_current*vdd*1e6'
-.meas tran idle_current avg i(vgen) from=160n to=180n
-.meas tran leakage_na param='idle_current*1e9'
-.meas tran phases_idle max v(P1) from=150n to=180n
+print missing_reads startup_cycles startup_odd_mv startup_even_mv
+print vcmi_odd vcmi_even odd_minus_even_mv step_odd_mv first_minus_final_mv
+print enr_low vcmi_down leakage_na clocked_ua
+.endc
 
 .end
