@@ -96,7 +96,7 @@ sim: all
 # ------------------------------------------------------------------------------
 
 RUNS := doc/runs
-.PHONY: record-stage-gain record-settle record-threshold record-comparator record-ramp-time record-solver record-step trim
+.PHONY: record-stage-gain record-settle record-threshold record-comparator record-ramp-time record-solver record-solver-ramp record-step trim
 
 record-stage-gain: all
 	@mkdir -p $(RUNS)
@@ -121,26 +121,58 @@ record-comparator: all
 	    grep -E '$(COMPARATOR_FIGURES)' $(BUILD)/run/strongarm_threshold-$$corner/run.log; \
 	  done; } 2>&1 | tee $(RUNS)/comparator_threshold.txt
 
-# The ramp at ss_cold alone, one thread, with the CPU time of its ngspice run;
-# twice that figure is the ramp's minutes in signoff/adc.toml.
+# The ramp at ss_cold alone, one thread, with the CPU time of its ngspice run
+# and the ramp's own figures; twice that time is the ramp's minutes in
+# signoff/adc.toml.
 record-ramp-time: all
 	@mkdir -p $(RUNS)
-	$(MAKE) -s sim DECK=benches/ramp.sp CORNER=ss_cold 2>&1 | tee $(RUNS)/ramp_time_ss_cold.txt
+	set -o pipefail; { $(MAKE) -s sim DECK=benches/ramp.sp CORNER=ss_cold; \
+	  $(BUILD)/venv/bin/python -m ammonite.post ramp --dir $(ROOT)/$(BUILD)/run/ramp-ss_cold --from 82n --samples 128; \
+	} 2>&1 | tee $(RUNS)/ramp_time_ss_cold.txt
 
-# The stage_gain bench at tt with the benches' solver settings (gear, 35 ps step
-# limit) and with trapezoidal integration and a 10 ps step limit, so that
-# stage-1 and stage-2 figures and the supply power of the two can be compared.
+# The stage_gain bench at tt with the benches' solver settings (trapezoidal, 35 ps
+# step limit, trtol 7) and with a 10 ps step limit and the trtol of 1 that the
+# logic bridges set, so that stage-1 and stage-2 figures and the supply power of
+# the two can be compared.
 SOLVER := $(BUILD)/solver
 record-solver: all
 	@mkdir -p $(RUNS) $(SOLVER)
 	cp benches/stage_gain.sp $(SOLVER)/solver_bench.sp
 	sed -e 's/^\.tran 100p 152n 0 35p$$/.tran 100p 152n 0 10p/' \
-	    -e 's/method=gear/method=trap/' benches/stage_gain.sp > $(SOLVER)/solver_reference.sp
+	    -e '/^set xtrtol=7$$/d' benches/stage_gain.sp > $(SOLVER)/solver_reference.sp
 	{ for deck in solver_bench solver_reference; do \
-	    echo "== $$deck"; grep -h -E '^\.option|^\.tran' $(SOLVER)/$$deck.sp; \
+	    echo "== $$deck"; grep -h -E '^\.option|^\.tran|^set xtrtol' $(SOLVER)/$$deck.sp; \
 	    $(MAKE) -s sim DECK=$(SOLVER)/$$deck.sp CORNER=tt; \
 	    $(BUILD)/venv/bin/python -m ammonite.post stage_gain --dir $(ROOT)/$(BUILD)/run/$$deck-tt --from 82n; \
 	  done; } 2>&1 | tee $(RUNS)/solver_tt.txt
+
+# The first 260 ns of the ramp bench at tt with the benches' solver settings,
+# with gear at the trtol of 1 that the logic bridges set (the former setting),
+# with a 50 ps step limit, and with a 10 ps limit at trtol 1 as the reference,
+# the four side by side: CPU, time points, and the held residues of stages 1
+# to 3 against the reference (ammonite/solver.py).
+SOLVER_RAMP := bench gear_trtol1 trap_50p reference
+record-solver-ramp: all
+	@mkdir -p $(RUNS) $(SOLVER)
+	for variant in $(SOLVER_RAMP); do \
+	  sed -e 's/^\.tran 100p 1410n 0 35p$$/.tran 100p 260n 0 35p/' \
+	      -e 's/^\.save .*/.save v(xadc.xcore.r1p) v(xadc.xcore.r1n) v(xadc.xcore.r2p) v(xadc.xcore.r2n) v(xadc.xcore.r3p) v(xadc.xcore.r3n)/' \
+	      -e '/^meas tran residue1_mv/d' \
+	      -e 's/^run$$/run\nrusage all\nwrdata held.txt v(xadc.xcore.r1p)-v(xadc.xcore.r1n) v(xadc.xcore.r2p)-v(xadc.xcore.r2n) v(xadc.xcore.r3p)-v(xadc.xcore.r3n)/' \
+	      benches/ramp.sp > $(SOLVER)/ramp_$$variant.sp; \
+	done
+	sed -i -e 's/method=trap rshunt=1e12 klu/method=gear rshunt=1e12/' -e '/^set xtrtol=7$$/d' $(SOLVER)/ramp_gear_trtol1.sp
+	sed -i -e 's/^\.tran 100p 260n 0 35p$$/.tran 100p 260n 0 50p/' $(SOLVER)/ramp_trap_50p.sp
+	sed -i -e 's/^\.tran 100p 260n 0 35p$$/.tran 100p 260n 0 10p/' -e '/^set xtrtol=7$$/d' $(SOLVER)/ramp_reference.sp
+	for variant in $(SOLVER_RAMP); do \
+	  $(MAKE) -s sim DECK=$(SOLVER)/ramp_$$variant.sp CORNER=tt > $(SOLVER)/ramp_$$variant.log 2>&1 & \
+	done; wait
+	set -o pipefail; { for variant in $(SOLVER_RAMP); do \
+	    echo "== ramp_$$variant"; grep -h -E '^\.option|^\.tran|^set xtrtol' $(SOLVER)/ramp_$$variant.sp; \
+	  done; \
+	  $(BUILD)/venv/bin/python -m ammonite.solver $(BUILD)/run/ramp_reference-tt \
+	    $(BUILD)/run/ramp_bench-tt $(BUILD)/run/ramp_gear_trtol1-tt $(BUILD)/run/ramp_trap_50p-tt; \
+	} 2>&1 | tee $(RUNS)/solver_ramp_tt.txt
 
 # Stage-1 residue against time from release at the three corners, from the
 # record-stage-gain runs, with the freeze and the first peak marked.

@@ -48,11 +48,12 @@ ahold [xcore.p1e xcore.p2e] [p1_edge p2_edge] hold_in
 .model hold_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 
 * the benches' solver settings
-.option method=gear rshunt=1e12
+.option method=trap rshunt=1e12 klu
 .save v(xcore.r{stage}p) v(xcore.r{stage}n)
 .tran 100p {stop}n 0 35p
 
 .control
+set xtrtol=7
 run
 wrdata common.txt (v(xcore.r{stage}p)+v(xcore.r{stage}n))/2
 eprvcd p1_edge p2_edge > phases.vcd

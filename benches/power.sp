@@ -26,12 +26,17 @@ vinput_n input_n_source 0 sin({input_cm} {-amplitude/2} {frequency})
 .meas tran peak_ma param='-1000*least_current'
 
 * Boosted gates and dynamic latches float at DC, so rshunt gives the
-* operating point a path to ground. Gear with a 35 ps step limit and the
-* trtol of 1 that the logic bridges set, because a looser step control lets a
-* step jump the comparator strobe and the run stops with "timestep too
-* small". The settings are compared with a finer run by make record-solver.
-.option method=gear rshunt=1e12
+* operating point a path to ground. Trapezoidal integration with a 35 ps
+* step limit, trtol kept at 7 (the logic bridges would set 1) and the KLU
+* solver, whose factoring takes a tenth of Sparse's on this circuit. make
+* record-solver compares these settings with a 10 ps run.
+.option method=trap rshunt=1e12 klu
 .save i(vsupply)
 .tran 100p 400n 0 35p
+
+.control
+* keep trtol at 7; the logic bridges would lower it to 1
+set xtrtol=7
+.endc
 
 .end

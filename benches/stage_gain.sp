@@ -26,16 +26,18 @@ vinput_n input_n_source 0 pwl(0 0.775 90n 0.775 90.1n 0.675 100n 0.675 100.1n 0.
 aphase [xadc.xcore.p2 xadc.xcore.amp1 xadc.xcore.p2e] [dflip drelease dhold] probe_in
 
 * Boosted gates and dynamic latches float at DC, so rshunt gives the
-* operating point a path to ground. Gear with a 35 ps step limit and the
-* trtol of 1 that the logic bridges set, because a looser step control lets a
-* step jump the comparator strobe and the run stops with "timestep too
-* small". The settings are compared with a finer run by make record-solver.
-.option method=gear rshunt=1e12
+* operating point a path to ground. Trapezoidal integration with a 35 ps
+* step limit, trtol kept at 7 (the logic bridges would set 1) and the KLU
+* solver, whose factoring takes a tenth of Sparse's on this circuit. make
+* record-solver compares these settings with a 10 ps run.
+.option method=trap rshunt=1e12 klu
 .save v(vsupply) i(vsupply) v(input_p_source) v(input_n_source) v(xadc.xcore.r1p) v(xadc.xcore.r1n) v(xadc.xcore.r2p) v(xadc.xcore.r2n)
 + v(xadc.xcore.xstage1.topp) v(xadc.xcore.xstage1.topn)
 .tran 100p 152n 0 35p
 
 .control
+* keep trtol at 7; the logic bridges would lower it to 1
+set xtrtol=7
 run
 wrdata input.txt v(input_p_source)-v(input_n_source)
 wrdata residue.txt v(xadc.xcore.r1p)-v(xadc.xcore.r1n)

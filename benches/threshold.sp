@@ -21,15 +21,17 @@ vinput_n input_n_source 0 pwl(0 0.55005 90n 0.55005 90.1n 0.55 100n 0.55 100.1n 
 + 110n 0.54995 110.1n 0.64995 120n 0.64995 120.1n 0.65 130n 0.65 130.1n 0.65005)
 
 * Boosted gates and dynamic latches float at DC, so rshunt gives the
-* operating point a path to ground. Gear with a 35 ps step limit and the
-* trtol of 1 that the logic bridges set, because a looser step control lets a
-* step jump the comparator strobe and the run stops with "timestep too
-* small". The settings are compared with a finer run by make record-solver.
-.option method=gear rshunt=1e12
+* operating point a path to ground. Trapezoidal integration with a 35 ps
+* step limit, trtol kept at 7 (the logic bridges would set 1) and the KLU
+* solver, whose factoring takes a tenth of Sparse's on this circuit. make
+* record-solver compares these settings with a 10 ps run.
+.option method=trap rshunt=1e12 klu
 .save v(input_p_source) v(input_n_source)
 .tran 100p 180n 0 35p
 
 .control
+* keep trtol at 7; the logic bridges would lower it to 1
+set xtrtol=7
 run
 wrdata input.txt v(input_p_source)-v(input_n_source)
 eprvcd dclk dsample valid dout5 dout4 dout3 dout2 dout1 dout0 > codes.vcd

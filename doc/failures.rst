@@ -248,10 +248,10 @@ Conversion logic and simulation
     comparator decide once before the cycle that it reads. The first
     decisions after power-up in the wake-up bench are not checked for this.
 46. **Reset level slow to settle after enable.** The switched-capacitor
-    vcmi_gen moves most of the way in its first share, then creeps: at tt
-    it is still 12 mV short after five cycles in
-    benches/blocks/vcmi_settle.sp, against the 2 mV of the startup rule.
-    This is open.
+    vcmi_gen moves most of the way in its first share, then creeps: in the
+    wakeup bench of a signoff run in the working tree it took 8 cycles at
+    tt and 9 at ff_hot (5 at ss_cold) to stay within 2 mV of its value 20
+    cycles later, against 5. This is open.
 47. **Trim search reading the precharge.** The search read the held common
     mode 0.3 ns before P1 rose, through a bridge with ngspice's default 1 ns
     delay, and with the new phase generator that instant falls after the
@@ -296,3 +296,21 @@ Conversion logic and simulation
     times the CPU (7.6 against 4.5 min), with the same figures within 0.1 %
     of gain. ``make record-solver`` compares the setting with trapezoidal
     integration at a 10 ps step limit.
+51. **CI past its two hours.** With gear at trtol 1 (note 50) the whole CI
+    did not finish inside CI's 2-hour limit: each ramp needs over an hour
+    of CPU, and the eight ramps with the fourteen shorter runs hold more
+    than eight cores for that limit. In the first 260 ns of the tt ramp
+    (``make record-solver-ramp``, doc/runs/solver_ramp_tt.txt) trtol 1
+    makes the truncation-error control take about twice the time points
+    of trtol 7, and ngspice's rusage showed Sparse's LU factoring taking
+    over a third of the CPU; the KLU solver factors the same matrix of
+    4,156 equations in about a tenth of that time. The benches now use
+    trapezoidal integration with a 35 ps step limit, trtol kept at 7 and
+    KLU. That run holds the residues of stages 1 to 3 closer to a 10 ps
+    reference than gear at trtol 1 did, and the stage_gain bench moves by
+    less than 0.002 in gain and 0.0002 mW in power against its 10 ps run
+    (``make record-solver``, doc/runs/solver_tt.txt), for a third of gear's
+    CPU. The 35 ps limit stays because a 50 ps limit let steps cross the
+    comparator strobe (note 50) and misses the reference by more. KLU ran
+    faster here, not more than six times slower as Tool facts for this
+    project (section 2, Solver) had it.

@@ -154,7 +154,11 @@ trapezoidal integration and a looser step control stopped runs with
 ps step limit and the trtol of 1 that the logic bridges set
 (doc/failures.rst, notes 49 and 50). `make record-solver`
 (doc/runs/solver_tt.txt) compares the stage_gain bench with these settings
-against trapezoidal integration at a 10 ps step limit.
+against trapezoidal integration at a 10 ps step limit at tt: chord gain
+2.062 against 2.064, fitted input gain 1.950 against 1.945, stage-2 gain
+2.018 against 2.016, held common mode 0.587 against 0.586 V, hold drift 0.35
+against 0.37 mV and supply power 0.991 against 0.989 mW, for 9.7 against
+12.9 minutes of CPU while CI ran beside it.
 
 The ramp at tt used 38.4 minutes of CPU on one thread with gear at 35 ps and
 trtol 7 (doc/failures.rst, note 49), and trtol 1 costs 1.7 times the CPU of
