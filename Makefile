@@ -146,12 +146,13 @@ record-solver: all
 	    $(BUILD)/venv/bin/python -m ammonite.post stage_gain --dir $(ROOT)/$(BUILD)/run/$$deck-tt --from 82n; \
 	  done; } 2>&1 | tee $(RUNS)/solver_tt.txt
 
-# The first 260 ns of the ramp bench at tt with the benches' solver settings,
-# with gear at the trtol of 1 that the logic bridges set (the former setting),
-# with a 50 ps step limit, and with a 10 ps limit at trtol 1 as the reference,
-# the four side by side: CPU, time points, and the held residues of stages 1
-# to 3 against the reference (ammonite/solver.py).
-SOLVER_RAMP := bench gear_trtol1 trap_50p reference
+# The first 260 ns of the ramp bench at tt with its solver settings (trapezoidal,
+# 35 ps, trtol 7, Sparse), with KLU as the shorter benches use, with gear at the
+# trtol of 1 that the logic bridges set (the former setting), with a 50 ps step
+# limit, and with a 10 ps limit at trtol 1 as the reference, all side by side:
+# CPU, time points, and the held residues of stages 1 to 3 against the
+# reference (ammonite/solver.py).
+SOLVER_RAMP := bench klu gear_trtol1 trap_50p reference
 record-solver-ramp: all
 	@mkdir -p $(RUNS) $(SOLVER)
 	for variant in $(SOLVER_RAMP); do \
@@ -161,7 +162,8 @@ record-solver-ramp: all
 	      -e 's/^run$$/run\nrusage all\nwrdata held.txt v(xadc.xcore.r1p)-v(xadc.xcore.r1n) v(xadc.xcore.r2p)-v(xadc.xcore.r2n) v(xadc.xcore.r3p)-v(xadc.xcore.r3n)/' \
 	      benches/ramp.sp > $(SOLVER)/ramp_$$variant.sp; \
 	done
-	sed -i -e 's/method=trap rshunt=1e12 klu/method=gear rshunt=1e12/' -e '/^set xtrtol=7$$/d' $(SOLVER)/ramp_gear_trtol1.sp
+	sed -i -e 's/^\.option method=trap rshunt=1e12$$/.option method=trap rshunt=1e12 klu/' $(SOLVER)/ramp_klu.sp
+	sed -i -e 's/^\.option method=trap rshunt=1e12$$/.option method=gear rshunt=1e12/' -e '/^set xtrtol=7$$/d' $(SOLVER)/ramp_gear_trtol1.sp
 	sed -i -e 's/^\.tran 100p 260n 0 35p$$/.tran 100p 260n 0 50p/' $(SOLVER)/ramp_trap_50p.sp
 	sed -i -e 's/^\.tran 100p 260n 0 35p$$/.tran 100p 260n 0 10p/' -e '/^set xtrtol=7$$/d' $(SOLVER)/ramp_reference.sp
 	for variant in $(SOLVER_RAMP); do \
@@ -171,7 +173,7 @@ record-solver-ramp: all
 	    echo "== ramp_$$variant"; grep -h -E '^\.option|^\.tran|^set xtrtol' $(SOLVER)/ramp_$$variant.sp; \
 	  done; \
 	  $(BUILD)/venv/bin/python -m ammonite.solver $(BUILD)/run/ramp_reference-tt \
-	    $(BUILD)/run/ramp_bench-tt $(BUILD)/run/ramp_gear_trtol1-tt $(BUILD)/run/ramp_trap_50p-tt; \
+	    $(BUILD)/run/ramp_bench-tt $(BUILD)/run/ramp_klu-tt $(BUILD)/run/ramp_gear_trtol1-tt $(BUILD)/run/ramp_trap_50p-tt; \
 	} 2>&1 | tee $(RUNS)/solver_ramp_tt.txt
 
 # Stage-1 residue against time from release at the three corners, from the

@@ -24,10 +24,11 @@ vinput_n input_n_source 0 pwl(0 {input_cm+half_scale} {ramp_start} {input_cm+hal
 
 * Boosted gates and dynamic latches float at DC, so rshunt gives the
 * operating point a path to ground. Trapezoidal integration with a 35 ps
-* step limit, trtol kept at 7 (the logic bridges would set 1) and the KLU
-* solver, whose factoring takes a tenth of Sparse's on this circuit. make
-* record-solver compares these settings with a 10 ps run.
-.option method=trap rshunt=1e12 klu
+* step limit and trtol kept at 7 (the logic bridges would set 1), as in the
+* other benches, but on ngspice's default Sparse solver: KLU factors faster
+* but lost the operating point of mismatch samples 3 and 4, which Sparse
+* finds. make record-solver-ramp compares these settings with a 10 ps run.
+.option method=trap rshunt=1e12
 .save v(input_p_source) v(input_n_source) v(xadc.xcore.r1p) v(xadc.xcore.r1n)
 .tran 100p 1410n 0 35p
 

@@ -196,10 +196,12 @@ outside CI. Each row gives the fix made here.
        residue and took 2.1 s of CPU per simulated ns.
      - Costs accuracy and CI time
      - Trapezoidal integration with a 50 ps step limit ran past the old
-       stops but stopped at the new comparator strobe, so every whole-ADC
-       bench uses gear with a 35 ps step limit and trtol 1 (doc/failures.rst,
-       notes 49 and 50).
-     - ``make record-solver`` (doc/runs/solver_tt.txt)
+       stops but stopped at the new comparator strobe; gear at trtol 1 ran
+       through but put CI past two hours. Every whole-ADC bench now uses
+       trapezoidal integration with a 35 ps step limit, trtol 7 and KLU
+       (doc/failures.rst, notes 49 to 51).
+     - ``make record-solver`` (doc/runs/solver_tt.txt) and ``make
+       record-solver-ramp`` (doc/runs/solver_ramp_tt.txt)
    * - C4
      - CPU goes with device count and simulated time.
      - Misses the 30-minute aim

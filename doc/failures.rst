@@ -297,20 +297,22 @@ Conversion logic and simulation
     of gain. ``make record-solver`` compares the setting with trapezoidal
     integration at a 10 ps step limit.
 51. **CI past its two hours.** With gear at trtol 1 (note 50) the whole CI
-    did not finish inside CI's 2-hour limit: each ramp needs over an hour
-    of CPU, and the eight ramps with the fourteen shorter runs hold more
-    than eight cores for that limit. In the first 260 ns of the tt ramp
-    (``make record-solver-ramp``, doc/runs/solver_ramp_tt.txt) trtol 1
-    makes the truncation-error control take about twice the time points
-    of trtol 7, and ngspice's rusage showed Sparse's LU factoring taking
-    over a third of the CPU; the KLU solver factors the same matrix of
-    4,156 equations in about a tenth of that time. The benches now use
-    trapezoidal integration with a 35 ps step limit, trtol kept at 7 and
-    KLU. That run holds the residues of stages 1 to 3 closer to a 10 ps
-    reference than gear at trtol 1 did, and the stage_gain bench moves by
-    less than 0.002 in gain and 0.0002 mW in power against its 10 ps run
-    (``make record-solver``, doc/runs/solver_tt.txt), for a third of gear's
-    CPU. The 35 ps limit stays because a 50 ps limit let steps cross the
-    comparator strobe (note 50) and misses the reference by more. KLU ran
-    faster here, not more than six times slower as Tool facts for this
-    project (section 2, Solver) had it.
+    did not finish inside CI's 2-hour limit: each ramp would need about 65
+    minutes of CPU (the tt ramp's 38.4 minutes at trtol 7 in note 49, times
+    the 1.7 of trtol 1 in note 50), and the eight ramps with the fourteen
+    shorter runs hold more than eight cores for that limit. In the first 260
+    ns of the tt ramp (``make record-solver-ramp``,
+    doc/runs/solver_ramp_tt.txt, four runs side by side) gear at trtol 1
+    took 16,145 time points and 1,166 s of CPU, 448 s of it in Sparse's LU
+    factoring of the 4,156 equations. The benches now use trapezoidal
+    integration with a 35 ps step limit, trtol kept at 7 and the KLU solver:
+    7,866 time points and 332 s, 17 s of it factoring. These settings hold
+    the residues of stages 1 to 3 within 0.06, 0.42 and 0.98 mV of a 10 ps
+    reference at trtol 1, where gear at trtol 1 was 0.83 and 2.39 mV off and
+    decided one stage-3 comparison the other way. The stage_gain bench moves
+    by less than 0.002 in gain and 0.0002 mW in power against its own 10 ps
+    run, for a third of that run's CPU (``make record-solver``,
+    doc/runs/solver_tt.txt). The 35 ps limit stays: a 50 ps limit let steps
+    cross the comparator strobe (note 50), and misses the reference by more.
+    KLU ran faster here, not more than six times slower as Tool facts for
+    this project (section 2, Solver) had it.

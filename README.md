@@ -136,6 +136,7 @@ committed in doc/runs.
 | `make record-threshold` | stage-1 input at each comparator threshold and 0.1 mV either side, at tt and ss_cold |
 | `make record-ramp-time` | the ramp at ss_cold alone, with the CPU time of its ngspice run |
 | `make record-solver` | the stage_gain bench at tt with the benches' solver settings and with a 10 ps step limit |
+| `make record-solver-ramp` | the first 260 ns of the ramp at tt with the benches' solver settings, gear at trtol 1, a 50 ps limit and a 10 ps reference |
 | `make trim` | trim-code search at tt, which rewrites spice/trim.spice |
 
 ## 4. Documents
@@ -147,25 +148,26 @@ in doc/failures.rst with its cause and fix.
 ## 5. Run time
 
 Every whole-ADC bench is a transient of the full macro on one ngspice
-thread, and signoff runs up to eight of them at once. The ramp simulates
-1.41 us and is the longest run. Since the comparators' strobe was moved,
-trapezoidal integration and a looser step control stopped runs with
-"timestep too small" at the strobe, so every bench now uses gear with a 35
-ps step limit and the trtol of 1 that the logic bridges set
-(doc/failures.rst, notes 49 and 50). `make record-solver`
-(doc/runs/solver_tt.txt) compares the stage_gain bench with these settings
-against trapezoidal integration at a 10 ps step limit at tt: chord gain
-2.062 against 2.064, fitted input gain 1.950 against 1.945, stage-2 gain
-2.018 against 2.016, held common mode 0.587 against 0.586 V, hold drift 0.35
-against 0.37 mV and supply power 0.991 against 0.989 mW, for 9.7 against
-12.9 minutes of CPU while CI ran beside it.
+thread, and signoff runs as many of them at once as the machine has cores.
+The benches use trapezoidal integration with a 35 ps step limit, trtol kept
+at 7 against the 1 that the logic bridges would set, and the KLU solver
+(doc/failures.rst, notes 49 to 51). `make record-solver-ramp`
+(doc/runs/solver_ramp_tt.txt) runs the first 260 ns of the tt ramp four
+ways side by side: with these settings it took 332 s of CPU and held the
+residues of stages 1 to 3 within 0.06, 0.42 and 0.98 mV of a 10 ps run at
+trtol 1 (950 s); gear at trtol 1, the former setting, took 1,166 s and was
+0.83 and 2.39 mV off with one stage-3 comparison decided the other way; a
+50 ps limit took 264 s and was 1.39 and 3.46 mV off. `make record-solver`
+(doc/runs/solver_tt.txt) compares the stage_gain bench at tt with its own
+10 ps run: chord gain 2.0634 against 2.0636, fitted input gain 1.946
+against 1.945, stage-2 gain 2.017 against 2.016, held common mode 0.587
+against 0.586 V, hold drift 0.33 against 0.37 mV and supply power 0.9890
+against 0.9888 mW, for 3.1 against 9.4 minutes of CPU.
 
-The ramp at tt used 38.4 minutes of CPU on one thread with gear at 35 ps and
-trtol 7 (doc/failures.rst, note 49), and trtol 1 costs 1.7 times the CPU of
-the stage_gain bench, so the tt ramps need about 65 minutes and the ramp's
-limit in signoff/adc.toml is 95 minutes. `make record-ramp-time`
-(doc/runs/ramp_time_ss_cold.txt) still holds the ss_cold ramp of the first
-cut, 2,588 s of CPU with gear at 100 ps; it has not been run with the
-present settings.
+The ramp at ss_cold took 29.1 minutes of CPU on one thread (`make
+record-ramp-time`, doc/runs/ramp_time_ss_cold.txt, 5 LSB and 5 reversals),
+so the ramp's limit in signoff/adc.toml is 60 minutes, and the shorter
+benches get about four times their CPU at the same rate of 1.24 s per
+simulated ns.
 
 The whole CI time on the build machine's eight cores is given below.
