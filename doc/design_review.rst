@@ -198,8 +198,10 @@ outside CI. Each row gives the fix made here.
      - Trapezoidal integration with a 50 ps step limit ran past the old
        stops but stopped at the new comparator strobe; gear at trtol 1 ran
        through but put CI past two hours. Every whole-ADC bench now uses
-       trapezoidal integration with a 35 ps step limit, trtol 7 and KLU
-       (doc/failures.rst, notes 49 to 51).
+       trapezoidal integration with a 35 ps step limit and trtol 7, on KLU
+       except the ramp, which stays on Sparse for the operating point of
+       its mismatch samples (doc/failures.rst, notes 49 to 53). The ff_hot
+       ramp still stops at 425.57 ns.
      - ``make record-solver`` (doc/runs/solver_tt.txt) and ``make
        record-solver-ramp`` (doc/runs/solver_ramp_tt.txt)
    * - C4

@@ -316,3 +316,23 @@ Conversion logic and simulation
     cross the comparator strobe (note 50), and misses the reference by more.
     KLU ran faster here, not more than six times slower as Tool facts for
     this project (section 2, Solver) had it.
+52. **KLU lost the operating point of two mismatch samples.** In the first
+    CI run on KLU (note 51) ramp samples 3 and 4 stopped with "Transient op
+    failed": direct Newton, both gmin steppings and source stepping failed.
+    The same deck of sample 3 on Sparse found the operating point by
+    dynamic gmin stepping; raising gminsteps, srcsteps or itl1, or skipping
+    the first Newton pass, did not help KLU, and a transient started on KLU
+    after an operating point found on Sparse computes its own again and
+    fails. A fallback run inside the deck is no way out, as any ngspice
+    error voids a sign-off run. The ramp, the only bench with mismatch
+    samples, runs on Sparse; the shorter benches keep KLU. The same CI run
+    stopped the ff_hot ramp at 425.57 ns with "timestep too small".
+53. **The ff_hot ramp stops at the same instant on either solver.** In the
+    CI run on Sparse the ff_hot ramp stopped with "timestep too small" at
+    425.57 ns, the same instant as on KLU, 0.57 ns after a falling clock
+    edge; the tt stops of notes 49 and 50 came 0.76 ns after it, at the odd
+    strobe. The solver is not the cause, and which node fails was not read
+    from this run. Its fix is open; conversion and monotonic stay on the
+    pending list with no ff_hot figure. In the same run mismatch sample 5
+    had not finished after the ramp's 100 minutes, while six recorded runs
+    shared the eight cores; on KLU it had run through in under 30 minutes.
