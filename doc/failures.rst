@@ -331,8 +331,13 @@ Conversion logic and simulation
     CI run on Sparse the ff_hot ramp stopped with "timestep too small" at
     425.57 ns, the same instant as on KLU, 0.57 ns after a falling clock
     edge; the tt stops of notes 49 and 50 came 0.76 ns after it, at the odd
-    strobe. The solver is not the cause, and which node fails was not read
-    from this run. Its fix is open; conversion and monotonic stay on the
-    pending list with no ff_hot figure. In the same run mismatch sample 5
-    had not finished after the ramp's 100 minutes, while six recorded runs
-    shared the eight cores; on KLU it had run through in under 30 minutes.
+    strobe. The solver is not the cause. The same deck on KLU with a 10 ps
+    print step and output from 423 ns only ran past that instant, so the
+    stop hangs on the step sequence, as in note 49; that run warned of a
+    singular matrix at xadc.xcore.xstage2.xlow.gate_n while it searched for
+    the operating point, the comparator's input gate, which only capacitors
+    reach at DC besides its reset switch. Its fix is open; conversion and
+    monotonic stay on the pending list with no ff_hot figure. In the same CI
+    run mismatch sample 5 had not finished after the ramp's 100 minutes,
+    while six recorded runs shared the eight cores; on KLU it had run
+    through in under 30 minutes.
