@@ -122,8 +122,8 @@ record-comparator: all
 	  done; } 2>&1 | tee $(RUNS)/comparator_threshold.txt
 
 # The ramp at ss_cold alone, one thread, with the CPU time of its ngspice run
-# and the ramp's own figures; twice that time is the ramp's minutes in
-# signoff/adc.toml.
+# and the ramp's own figures; the ramp's minutes in signoff/adc.toml are at
+# least twice that time.
 record-ramp-time: all
 	@mkdir -p $(RUNS)
 	set -o pipefail; { $(MAKE) -s sim DECK=benches/ramp.sp CORNER=ss_cold; \
