@@ -46,7 +46,8 @@ signoff/pending is not met. The trim codes are those of `make trim`
 
 That CI run ended in SIGNOFF FAIL after 6,045 s: the ramp of mismatch
 sample 5 had not finished after its 100 minutes, so monotonic_mismatch,
-which is not on the pending list, had no value in one sample. Six other
+which was not on the pending list then and is now, had no value in one
+sample. Six other
 processes (the recorded runs of section 3) shared the eight cores for most
 of that run. Every other failure in it is on the pending list.
 
