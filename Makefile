@@ -147,25 +147,34 @@ record-solver: all
 	  done; } 2>&1 | tee $(RUNS)/solver_tt.txt
 
 # The first 260 ns of the ramp bench at tt with its solver settings (trapezoidal,
-# 35 ps, trtol 7, Sparse), with KLU as the shorter benches use, with gear at the
-# trtol of 1 that the logic bridges set (the former setting), with a 50 ps step
-# limit, and with a 10 ps limit at trtol 1 as the reference, all side by side:
-# CPU, time points, and the held residues of stages 1 to 3 against the
-# reference (ammonite/solver.py).
-SOLVER_RAMP := bench klu gear_trtol1 trap_50p reference
+# 35 ps, trtol 7, KLU, abstol 0.1 nA, from a power-up), with Sparse, its former
+# solver, with gear at the trtol of 1 that the logic bridges set (an earlier
+# setting), with a 50 ps step limit, and with a 10 ps limit at trtol 1 and the
+# default abstol of 1 pA as the reference, all side by side: CPU, time points,
+# and the held residues of stages 1 to 3 against the reference
+# (ammonite/solver.py). Each variant's deck must differ from the bench's.
+SOLVER_RAMP := bench sparse gear_trtol1 trap_50p reference
+RAMP_OPTION := .option method=trap rshunt=1e12 klu abstol=1e-10
+RAMP_TRAN   := .tran 100p 260n 0 35p uic
 record-solver-ramp: all
 	@mkdir -p $(RUNS) $(SOLVER)
+	grep -qx '$(RAMP_OPTION)' benches/ramp.sp
+	grep -qx '.tran 100p 1410n 0 35p uic' benches/ramp.sp
 	for variant in $(SOLVER_RAMP); do \
-	  sed -e 's/^\.tran 100p 1410n 0 35p$$/.tran 100p 260n 0 35p/' \
+	  sed -e 's/^\.tran 100p 1410n 0 35p uic$$/$(RAMP_TRAN)/' \
 	      -e 's/^\.save .*/.save v(xadc.xcore.r1p) v(xadc.xcore.r1n) v(xadc.xcore.r2p) v(xadc.xcore.r2n) v(xadc.xcore.r3p) v(xadc.xcore.r3n)/' \
 	      -e '/^meas tran residue1_mv/d' \
 	      -e 's/^run$$/run\nrusage all\nwrdata held.txt v(xadc.xcore.r1p)-v(xadc.xcore.r1n) v(xadc.xcore.r2p)-v(xadc.xcore.r2n) v(xadc.xcore.r3p)-v(xadc.xcore.r3n)/' \
 	      benches/ramp.sp > $(SOLVER)/ramp_$$variant.sp; \
 	done
-	sed -i -e 's/^\.option method=trap rshunt=1e12$$/.option method=trap rshunt=1e12 klu/' $(SOLVER)/ramp_klu.sp
-	sed -i -e 's/^\.option method=trap rshunt=1e12$$/.option method=gear rshunt=1e12/' -e '/^set xtrtol=7$$/d' $(SOLVER)/ramp_gear_trtol1.sp
-	sed -i -e 's/^\.tran 100p 260n 0 35p$$/.tran 100p 260n 0 50p/' $(SOLVER)/ramp_trap_50p.sp
-	sed -i -e 's/^\.tran 100p 260n 0 35p$$/.tran 100p 260n 0 10p/' -e '/^set xtrtol=7$$/d' $(SOLVER)/ramp_reference.sp
+	sed -i -e 's/^$(RAMP_OPTION)$$/.option method=trap rshunt=1e12 abstol=1e-10/' $(SOLVER)/ramp_sparse.sp
+	sed -i -e 's/^$(RAMP_OPTION)$$/.option method=gear rshunt=1e12 klu abstol=1e-10/' -e '/^set xtrtol=7$$/d' $(SOLVER)/ramp_gear_trtol1.sp
+	sed -i -e 's/^$(RAMP_TRAN)$$/.tran 100p 260n 0 50p uic/' $(SOLVER)/ramp_trap_50p.sp
+	sed -i -e 's/^$(RAMP_OPTION)$$/.option method=trap rshunt=1e12 klu/' \
+	       -e 's/^$(RAMP_TRAN)$$/.tran 100p 260n 0 10p uic/' -e '/^set xtrtol=7$$/d' $(SOLVER)/ramp_reference.sp
+	for variant in $(filter-out bench,$(SOLVER_RAMP)); do \
+	  if cmp -s $(SOLVER)/ramp_bench.sp $(SOLVER)/ramp_$$variant.sp; then echo "ramp_$$variant is the bench's deck"; exit 1; fi; \
+	done
 	for variant in $(SOLVER_RAMP); do \
 	  $(MAKE) -s sim DECK=$(SOLVER)/ramp_$$variant.sp CORNER=tt > $(SOLVER)/ramp_$$variant.log 2>&1 & \
 	done; wait
@@ -173,7 +182,7 @@ record-solver-ramp: all
 	    echo "== ramp_$$variant"; grep -h -E '^\.option|^\.tran|^set xtrtol' $(SOLVER)/ramp_$$variant.sp; \
 	  done; \
 	  $(BUILD)/venv/bin/python -m ammonite.solver $(BUILD)/run/ramp_reference-tt \
-	    $(BUILD)/run/ramp_bench-tt $(BUILD)/run/ramp_klu-tt $(BUILD)/run/ramp_gear_trtol1-tt $(BUILD)/run/ramp_trap_50p-tt; \
+	    $(BUILD)/run/ramp_bench-tt $(BUILD)/run/ramp_sparse-tt $(BUILD)/run/ramp_gear_trtol1-tt $(BUILD)/run/ramp_trap_50p-tt; \
 	} 2>&1 | tee $(RUNS)/solver_ramp_tt.txt
 
 # Stage-1 residue against time from release at the three corners, from the

@@ -14,7 +14,9 @@
 * past each end so that no sample falls on a corner of it.
 .param ramp_start=80.05n ramp_stop=1360.05n half_scale=0.2
 
-vsupply vsupply 0 {vdd}
+* The macro powers up from zero: every node starts at 0 V (uic on .tran) and
+* VDDA ramps in 10 ns, seven cycles before the first sample.
+vsupply vsupply 0 pwl(0 0 10n {vdd})
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 venable enable_source 0 {vdd}
 vinput_p input_p_source 0 pwl(0 {input_cm-half_scale} {ramp_start} {input_cm-half_scale}
@@ -22,15 +24,18 @@ vinput_p input_p_source 0 pwl(0 {input_cm-half_scale} {ramp_start} {input_cm-hal
 vinput_n input_n_source 0 pwl(0 {input_cm+half_scale} {ramp_start} {input_cm+half_scale}
 + {ramp_stop} {input_cm-half_scale})
 
-* Boosted gates and dynamic latches float at DC, so rshunt gives the
-* operating point a path to ground. Trapezoidal integration with a 35 ps
-* step limit and trtol kept at 7 (the logic bridges would set 1), as in the
-* other benches, but on ngspice's default Sparse solver: KLU factors faster
-* but lost the operating point of mismatch samples 3 and 4, which Sparse
-* finds. make record-solver-ramp compares these settings with a 10 ps run.
-.option method=trap rshunt=1e12
+* Trapezoidal integration with a 35 ps step limit and trtol kept at 7 (the
+* logic bridges would set 1), as in the other benches, on the KLU solver.
+* The run starts from the power-up above, not from an operating point: the
+* operating-point search on KLU failed in two mismatch samples, where
+* boosted gates and dynamic latches float at DC. rshunt, which gives the
+* other benches' operating point a path to ground, is kept. abstol is
+* 0.1 nA: at the default 1 pA Newton never passed its current test on the
+* step after the odd strobe in one cycle of the ff_hot ramp, at any step
+* size. make record-solver-ramp compares these settings with a 10 ps run.
+.option method=trap rshunt=1e12 klu abstol=1e-10
 .save v(input_p_source) v(input_n_source) v(xadc.xcore.r1p) v(xadc.xcore.r1n)
-.tran 100p 1410n 0 35p
+.tran 100p 1410n 0 35p uic
 
 .control
 * keep trtol at 7; the logic bridges would lower it to 1

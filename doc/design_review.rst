@@ -198,10 +198,11 @@ outside CI. Each row gives the fix made here.
      - Trapezoidal integration with a 50 ps step limit ran past the old
        stops but stopped at the new comparator strobe; gear at trtol 1 ran
        through but put CI past two hours. Every whole-ADC bench now uses
-       trapezoidal integration with a 35 ps step limit and trtol 7, on KLU
-       except the ramp, which stays on Sparse for the operating point of
-       its mismatch samples (doc/failures.rst, notes 49 to 53). The ff_hot
-       ramp still stops at 425.57 ns.
+       trapezoidal integration with a 35 ps step limit and trtol 7 on KLU;
+       the ramp starts from a power-up instead of an operating point, which
+       KLU lost in two mismatch samples, and uses abstol = 0.1 nA, without
+       which the ff_hot ramp stopped at 425.57 ns (doc/failures.rst, notes
+       49 to 55).
      - ``make record-solver`` (doc/runs/solver_tt.txt) and ``make
        record-solver-ramp`` (doc/runs/solver_ramp_tt.txt)
    * - C4

@@ -336,8 +336,39 @@ Conversion logic and simulation
     stop hangs on the step sequence, as in note 49; that run warned of a
     singular matrix at xadc.xcore.xstage2.xlow.gate_n while it searched for
     the operating point, the comparator's input gate, which only capacitors
-    reach at DC besides its reset switch. Its fix is open; conversion and
-    monotonic stay on the pending list with no ff_hot figure. In the same CI
+    reach at DC besides its reset switch. Note 54 gives its cause and fix. In the same CI
     run mismatch sample 5 had not finished after the ramp's 100 minutes,
     while six recorded runs shared the eight cores; on KLU it had run
     through in under 30 minutes.
+54. **Newton never settled after one odd strobe of the ff_hot ramp.** Saving
+    every node of the ff_hot ramp showed the same step sequence in every
+    cycle, locked to the clock: the comparators' internal strobe crossed
+    half supply on the same time point, 0.57 ns after each falling edge,
+    and the same nodes rang under trapezoidal integration (the even
+    comparators' strobes, about 10 mV either side of 0 V). Only the cycle
+    at 425.57 ns failed, on the step after that point, which was cut to
+    4e-23 s without converging; no node was out of its rails, and no odd
+    comparator was nearer balance than in earlier cycles that passed. The
+    stop came at the same instant on Sparse and on KLU, from an operating
+    point and from a power-up (note 55), with the iteration limit raised
+    from 10 to 100, and on KLU with vntol at 10 or 100 uV (10 uV ran past
+    it on Sparse). With abstol at 0.1 nA instead of 1 pA the step
+    converged at once, on either solver; a 30 ps step limit or xmu = 0.45
+    also ran past it, by moving the time points or damping the ringing.
+    ngspice named no node or device ("cause unrecorded"), and the test that
+    failed was not identified. The ramp, which reads no current, now uses
+    abstol = 0.1 nA; the shorter benches, among them the power and leakage
+    benches that read the supply current, keep the default.
+55. **The ramp from a power-up instead of an operating point.** The
+    operating-point search on KLU failed in mismatch samples 3 and 4 (note
+    52), printing NaN on its nodes after singular-matrix warnings at a
+    comparator gate, a PSP noise node and other nodes. With rshunt at 100
+    Gohm both samples found it, at 10 Gohm sample 3 only, at 1 Tohm
+    neither: the outcome hangs on the pivoting, not on a shunt value. The
+    ramp now starts with every node at 0 V (uic) and VDDA ramped in 10 ns,
+    seven cycles before its first sample, and runs on KLU again. At tt and
+    in mismatch sample 4, with the supply stepped instead of ramped and
+    the default abstol, it gave the same figures as the Sparse runs from
+    an operating point (1 LSB, rms 0.473, and 2 LSB, no reversal) for
+    about 30 minutes of CPU each, against about 45 on Sparse.
+

@@ -145,7 +145,7 @@ committed in doc/runs.
 | `make record-threshold` | stage-1 input at each comparator threshold and 0.1 mV either side, at tt and ss_cold |
 | `make record-ramp-time` | the ramp at ss_cold alone, with the CPU time of its ngspice run |
 | `make record-solver` | the stage_gain bench at tt with the benches' solver settings and with a 10 ps step limit |
-| `make record-solver-ramp` | the first 260 ns of the ramp at tt with the benches' solver settings, gear at trtol 1, a 50 ps limit and a 10 ps reference |
+| `make record-solver-ramp` | the first 260 ns of the ramp at tt with the ramp's solver settings, on Sparse, with gear at trtol 1, with a 50 ps limit and with a 10 ps reference |
 | `make trim` | trim-code search at tt, which rewrites spice/trim.spice |
 
 ## 4. Documents
@@ -159,22 +159,23 @@ in doc/failures.rst with its cause and fix.
 Every whole-ADC bench is a transient of the full macro on one ngspice
 thread, and signoff runs as many of them at once as the machine has cores.
 The benches use trapezoidal integration with a 35 ps step limit and trtol
-kept at 7 against the 1 that the logic bridges would set (doc/failures.rst,
-notes 49 to 53). The shorter benches use the KLU solver; the ramp uses
-ngspice's default Sparse solver, because KLU lost the operating point of two
-mismatch samples that Sparse finds. `make record-solver-ramp`
-(doc/runs/solver_ramp_tt.txt) runs the first 260 ns of the tt ramp five ways
-side by side, while the CI run of section 1 shared the machine: the ramp's
-settings held the residues of stages 1 to 3 within 0.06, 0.42 and 0.98 mV
-of a 10 ps run at trtol 1, and so did KLU, for 1,212 and 715 s of CPU
-against the reference's 2,535 s; gear at trtol 1, the former setting, took
-1,934 s and was 0.83 and 2.39 mV off with one stage-3 comparison decided the
-other way; a 50 ps limit was 1.39 and 3.46 mV off. `make record-solver`
-(doc/runs/solver_tt.txt) compares the stage_gain bench at tt with its own
-10 ps run: chord gain 2.0634 against 2.0636, fitted input gain 1.946
-against 1.945, stage-2 gain 2.017 against 2.016, held common mode 0.587
-against 0.586 V, hold drift 0.33 against 0.37 mV and supply power 0.9890
-against 0.9888 mW, for 3.1 against 9.4 minutes of CPU.
+kept at 7 against the 1 that the logic bridges would set, on the KLU
+solver (doc/failures.rst, notes 49 to 55). The ramp starts from a power-up
+(every node at 0 V, VDDA ramped in 10 ns) instead of an operating point,
+which KLU lost in two mismatch samples, and uses abstol = 0.1 nA, without
+which Newton never converged after one odd strobe of the ff_hot ramp.
+`make record-solver-ramp` (doc/runs/solver_ramp_tt.txt) runs the first
+260 ns of the tt ramp five ways side by side: the ramp's settings held the
+residues of stages 1 to 3 within 0.06, 0.42 and 0.99 mV of a 10 ps run at
+trtol 1 and the default abstol, and so did Sparse, for 358 and 406 s of CPU
+against the reference's 964 s; gear at trtol 1, an earlier setting, took
+664 s and was 0.81 and 2.24 mV off with one stage-3 comparison decided the
+other way; a 50 ps limit was 1.40 and 3.47 mV off, also with one flip.
+`make record-solver` (doc/runs/solver_tt.txt) compares the stage_gain bench
+at tt with its own 10 ps run: chord gain 2.0634 against 2.0636, fitted
+input gain 1.946 against 1.945, stage-2 gain 2.017 against 2.016, held
+common mode 0.587 against 0.586 V, hold drift 0.33 against 0.37 mV and
+supply power 0.9890 against 0.9888 mW, for 3.1 against 9.4 minutes of CPU.
 
 The ramp at ss_cold took 44.2 minutes of CPU on one thread on Sparse (`make
 record-ramp-time`, doc/runs/ramp_time_ss_cold.txt, 5 LSB and 5 reversals,
