@@ -371,4 +371,15 @@ Conversion logic and simulation
     the default abstol, it gave the same figures as the Sparse runs from
     an operating point (1 LSB, rms 0.473, and 2 LSB, no reversal) for
     about 30 minutes of CPU each, against about 45 on Sparse.
+56. **Mismatch sample 1 stopped at the odd strobe at tt.** In the CI run of
+    commit 46035f4, with the settings of notes 54 and 55, every ramp ran
+    through except mismatch sample 1, which stopped with "timestep too
+    small" at 1115.78 ns, 0.78 ns after a falling clock edge, where the odd
+    strobe fires at tt: the same kind of stop as note 54, so abstol did
+    not remove its cause. A trial outside CI put breakpoints every 50 ps
+    from 0.35 to 1.2 ns after each clock edge into the clock source, so
+    that no step of more than a few picoseconds crosses a strobe edge; it
+    ran the ff_hot case past 425.57 ns with 39 % more time points. Its fix
+    is open, and conversion_mismatch and monotonic_mismatch stay on the
+    pending list with sample 1 giving no figure.
 

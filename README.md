@@ -27,10 +27,10 @@ signoff/pending is not met. The trim codes are those of `make trim`
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| conversion_tt | at most 1 LSB | 1 LSB (rms 0.47 LSB) | tt | `.ci/run` on a clean clone of commit 629271b (`signoff run signoff/adc.toml`, SIGNOFF FAIL, see below) |
+| conversion_tt | at most 1 LSB | 1 LSB (rms 0.47 LSB) | tt | `.ci/run` on a clean clone of commit 46035f4 (`signoff run signoff/adc.toml`, see below) |
 | monotonic_tt | 0 reversals | 0 | tt | same run |
-| conversion, monotonic | at most 1 LSB, 0 reversals | 5 LSB (rms 1.17) and 5 reversals; no figure at ff_hot, where the run stopped with "timestep too small" at 425.57 ns | ss_cold / ff_hot | same run |
-| conversion_mismatch, monotonic_mismatch | at most 1 LSB, 0 reversals | 1, 1, 1 and 2 LSB, no reversal, in samples 1 to 4; sample 5 timed out at 100 minutes | tt samples | same run |
+| conversion, monotonic | at most 1 LSB, 0 reversals | 5 LSB (rms 1.17) and 5 reversals at ss_cold; 1 LSB (rms 0.46) and none at ff_hot | ss_cold / ff_hot | same run |
+| conversion_mismatch, monotonic_mismatch | at most 1 LSB, 0 reversals | 1, 1, 2 and 1 LSB, no reversal, in samples 2 to 5; sample 1 stopped with "timestep too small" at 1115.78 ns | tt samples | same run |
 | residue_gain | 1.92 to 2.08 | 2.063 / 1.929 / 2.084 | tt / ss_cold / ff_hot | same run, and `make record-stage-gain` (doc/runs/stage_gain_corners.txt) |
 | hold_drift | at most 12.5 mV | 0.33 / 3.86 / 0.18 mV | tt / ss_cold / ff_hot | same runs |
 | stability | at most 12.5 mV | 2.40 / 0 / 3.91 mV | tt / ss_cold / ff_hot | same runs |
@@ -44,12 +44,11 @@ signoff/pending is not met. The trim codes are those of `make trim`
 | sndr, missing_codes, model_agreement | | not built | | |
 | logic_bench, logic_reset, slack_slow, slack_fast, route_violations | | not built | | |
 
-That CI run ended in SIGNOFF FAIL after 6,045 s: the ramp of mismatch
-sample 5 had not finished after its 100 minutes, so monotonic_mismatch,
-which was not on the pending list then and is now, had no value in one
-sample. Six other
-processes (the recorded runs of section 3) shared the eight cores for most
-of that run. Every other failure in it is on the pending list.
+That CI run ended in SIGNOFF FAIL after 2,349 s, because mismatch sample 1
+stopped and monotonic_mismatch, which was not on the pending list then, had
+no value in one sample; the row is listed again, and every other failure in
+that run is on the pending list. Two extra ngspice runs of the ramp shared
+the machine for the last 15 minutes of it.
 
 The recorded stage_gain runs (doc/runs/stage_gain_corners.txt) also give
 the fitted input and DAC gains of residue = a Vin - b 0.4 d, an estimate
@@ -163,7 +162,8 @@ kept at 7 against the 1 that the logic bridges would set, on the KLU
 solver (doc/failures.rst, notes 49 to 55). The ramp starts from a power-up
 (every node at 0 V, VDDA ramped in 10 ns) instead of an operating point,
 which KLU lost in two mismatch samples, and uses abstol = 0.1 nA, without
-which Newton never converged after one odd strobe of the ff_hot ramp.
+which Newton never converged after one odd strobe of the ff_hot ramp;
+mismatch sample 1 still stops at an odd strobe (note 56).
 `make record-solver-ramp` (doc/runs/solver_ramp_tt.txt) runs the first
 260 ns of the tt ramp five ways side by side: the ramp's settings held the
 residues of stages 1 to 3 within 0.06, 0.42 and 0.99 mV of a 10 ps run at
@@ -177,11 +177,11 @@ input gain 1.946 against 1.945, stage-2 gain 2.017 against 2.016, held
 common mode 0.587 against 0.586 V, hold drift 0.33 against 0.37 mV and
 supply power 0.9890 against 0.9888 mW, for 3.1 against 9.4 minutes of CPU.
 
-The ramp at ss_cold took 44.2 minutes of CPU on one thread on Sparse (`make
-record-ramp-time`, doc/runs/ramp_time_ss_cold.txt, 5 LSB and 5 reversals,
-run while CI shared the machine), against the aim of 1,200 s; the ramp's
-limit in signoff/adc.toml is 100 minutes. The whole CI of section 1 took
-6,045 s (101 minutes) on this machine's eight cores, with the recorded runs
-beside it, against the aim of 30 minutes. The eight ramps start first and
-hold every core for most of that time, so two cores would need well over
-CI's two hours; this stands in signoff/pending as ci_time.
+The ramp at ss_cold took 30.3 minutes of CPU on one thread on KLU, from a
+power-up (`make record-ramp-time`, doc/runs/ramp_time_ss_cold.txt, 5 LSB
+and 5 reversals, run beside other simulations), against the aim of 1,200 s;
+the ramp's limit in signoff/adc.toml is 65 minutes. The whole CI of section
+1 took 2,349 s (39 minutes) on this machine's eight cores, against the aim
+of 30 minutes. The eight ramps start first and hold every core for about
+half an hour, so two cores would need more than CI's two hours; this
+stands in signoff/pending as ci_time.
