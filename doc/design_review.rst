@@ -202,7 +202,8 @@ outside CI. Each row gives the fix made here.
        the ramp starts from a power-up instead of an operating point, which
        KLU lost in two mismatch samples, and uses abstol = 0.1 nA, without
        which the ff_hot ramp stopped at 425.57 ns (doc/failures.rst, notes
-       49 to 55).
+       49 to 55). Mismatch sample 1 still stops at an odd strobe at
+       1115.78 ns (note 56); that fix is open.
      - ``make record-solver`` (doc/runs/solver_tt.txt) and ``make
        record-solver-ramp`` (doc/runs/solver_ramp_tt.txt)
    * - C4

@@ -379,7 +379,10 @@ Conversion logic and simulation
     not remove its cause. A trial outside CI put breakpoints every 50 ps
     from 0.35 to 1.2 ns after each clock edge into the clock source, so
     that no step of more than a few picoseconds crosses a strobe edge; it
-    ran the ff_hot case past 425.57 ns with 39 % more time points. Its fix
-    is open, and conversion_mismatch and monotonic_mismatch stay on the
-    pending list with sample 1 giving no figure.
+    ran the ff_hot case past 425.57 ns with 39 % more time points, and
+    sample 1 past 1115.78 ns, to 1130 ns, with the settings of notes 54
+    and 55 otherwise. It is not in the bench yet, as it needs a whole CI
+    run at the three corners and five samples; conversion_mismatch and
+    monotonic_mismatch stay on the pending list with sample 1 giving no
+    figure.
 

@@ -46,9 +46,11 @@ signoff/pending is not met. The trim codes are those of `make trim`
 
 That CI run ended in SIGNOFF FAIL after 2,349 s, because mismatch sample 1
 stopped and monotonic_mismatch, which was not on the pending list then, had
-no value in one sample; the row is listed again, and every other failure in
-that run is on the pending list. Two extra ngspice runs of the ramp shared
-the machine for the last 15 minutes of it.
+no value in one sample; two extra ngspice runs of the ramp shared the
+machine for its last 15 minutes. With the row listed again, `.ci/run` on a
+clean clone of commit 612a145 ended in SIGNOFF OPEN, exit 0, after 2,485 s,
+with the same figures; one extra ngspice run shared the machine for most
+of it.
 
 The recorded stage_gain runs (doc/runs/stage_gain_corners.txt) also give
 the fitted input and DAC gains of residue = a Vin - b 0.4 d, an estimate
@@ -181,7 +183,8 @@ The ramp at ss_cold took 30.3 minutes of CPU on one thread on KLU, from a
 power-up (`make record-ramp-time`, doc/runs/ramp_time_ss_cold.txt, 5 LSB
 and 5 reversals, run beside other simulations), against the aim of 1,200 s;
 the ramp's limit in signoff/adc.toml is 65 minutes. The whole CI of section
-1 took 2,349 s (39 minutes) on this machine's eight cores, against the aim
+1 took 2,349 s (39 minutes) on this machine's eight cores, and the run on
+commit 612a145 2,485 s, each with extra runs beside it, against the aim
 of 30 minutes. The eight ramps start first and hold every core for about
 half an hour, so two cores would need more than CI's two hours; this
 stands in signoff/pending as ci_time.
