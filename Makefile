@@ -155,13 +155,14 @@ record-solver: all
 # (ammonite/solver.py). Each variant's deck must differ from the bench's.
 SOLVER_RAMP := bench sparse gear_trtol1 trap_50p reference
 RAMP_OPTION := .option method=trap rshunt=1e12 klu abstol=1e-10
+RAMP_BENCH  := .tran 100p 1410n 0 35p uic
 RAMP_TRAN   := .tran 100p 260n 0 35p uic
 record-solver-ramp: all
 	@mkdir -p $(RUNS) $(SOLVER)
 	grep -qx '$(RAMP_OPTION)' benches/ramp.sp
-	grep -qx '.tran 100p 1410n 0 35p uic' benches/ramp.sp
+	grep -qx '$(RAMP_BENCH)' benches/ramp.sp
 	for variant in $(SOLVER_RAMP); do \
-	  sed -e 's/^\.tran 100p 1410n 0 35p uic$$/$(RAMP_TRAN)/' \
+	  sed -e 's/^$(RAMP_BENCH)$$/$(RAMP_TRAN)/' \
 	      -e 's/^\.save .*/.save v(xadc.xcore.r1p) v(xadc.xcore.r1n) v(xadc.xcore.r2p) v(xadc.xcore.r2n) v(xadc.xcore.r3p) v(xadc.xcore.r3n)/' \
 	      -e '/^meas tran residue1_mv/d' \
 	      -e 's/^run$$/run\nrusage all\nwrdata held.txt v(xadc.xcore.r1p)-v(xadc.xcore.r1n) v(xadc.xcore.r2p)-v(xadc.xcore.r2n) v(xadc.xcore.r3p)-v(xadc.xcore.r3n)/' \
