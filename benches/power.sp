@@ -25,13 +25,19 @@ vinput_n input_n_source 0 sin({input_cm} {-amplitude/2} {frequency})
 .meas tran analog_mw param='-1000*vdd*supply_current'
 .meas tran peak_ma param='-1000*least_current'
 
+* Power delivered by the reference pins, printed beside the row's VDDA figure.
+* The DAC and the reset level draw their charge from VREFP and VREFN.
+.meas tran refp_current avg i(vref_p) from=80n to=400n
+.meas tran refn_current avg i(vref_n) from=80n to=400n
+.meas tran reference_mw param='-1000*(vref_high*refp_current+vref_low*refn_current)'
+
 * Boosted gates and dynamic latches float at DC, so rshunt gives the
 * operating point a path to ground. Trapezoidal integration with a 35 ps
 * step limit, trtol kept at 7 (the logic bridges would set 1) and the KLU
 * solver, whose factoring takes a tenth of Sparse's on this circuit. make
 * record-solver compares these settings with a 10 ps run.
 .option method=trap rshunt=1e12 klu
-.save i(vsupply)
+.save i(vsupply) i(vref_p) i(vref_n)
 .tran 100p 400n 0 35p
 
 .control

@@ -18,6 +18,23 @@
 * VDDA ramps in 10 ns, seven cycles before the first sample.
 vsupply vsupply 0 pwl(0 0 10n {vdd})
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+
+* time-step markers
+* Each corner of these pulses is a breakpoint, every 50 ps from 0.35 to
+* 1.3 ns after each clock edge, where the comparators strobe at the three
+* corners, so that no time step crosses a strobe edge. A step across the
+* odd strobe stopped the ramp with "timestep too small" (failure notes 54
+* and 56). A repeating PWL clock with the same points glitched at one edge.
+vmark_a mark_a 0 pulse(0 1 0.35n 50p 50p 50p 5n)
+vmark_b mark_b 0 pulse(0 1 0.55n 50p 50p 50p 5n)
+vmark_c mark_c 0 pulse(0 1 0.75n 50p 50p 50p 5n)
+vmark_d mark_d 0 pulse(0 1 0.95n 50p 50p 50p 5n)
+vmark_e mark_e 0 pulse(0 1 1.15n 50p 50p 50p 5n)
+rmark_a mark_a 0 1k
+rmark_b mark_b 0 1k
+rmark_c mark_c 0 1k
+rmark_d mark_d 0 1k
+rmark_e mark_e 0 1k
 venable enable_source 0 {vdd}
 vinput_p input_p_source 0 pwl(0 {input_cm-half_scale} {ramp_start} {input_cm-half_scale}
 + {ramp_stop} {input_cm+half_scale})

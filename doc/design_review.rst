@@ -148,8 +148,9 @@ built.
      - The trim sets 0.6 V at tt; the held common mode must stay within
        40 mV of it, or stages 2 to 4 must reject it.
      - stage_gain printing the held common mode and gain of stages 1 and 2.
-       Stage 1 holds 0.505 V at ss_cold, outside the 40 mV (pending row
-       residue_common_mode).
+       Stage 1 holds 0.587, 0.392 and 0.591 V at tt, ss_cold and ff_hot,
+       outside the 40 mV at ss_cold (``make record-stage-gain``, pending row
+       stage_common_mode).
    * - R18
      - Eleven ramp-length transients and the other benches need about 347
        CPU-minutes at 1.3 s/ns against 240.

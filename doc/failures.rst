@@ -229,12 +229,26 @@ Conversion logic and simulation
     reads +6.99 and -7.14 mV at tt and +6.98 and -6.98 mV at ss_cold, against
     5 mV. The error grows with the tie, about 3.5 %, which points to a
     charge-transfer gain error rather than settling, and the reading moves by
-    about 3 mV with the step limit (note 44). The cause is not found, and it
-    is open; the flash sits behind four stages, so 7 mV there is 0.4 mV at
-    the input.
+    about 3 mV with the step limit (note 44). In a trial copy of the
+    comparator the latch drain nodes, which are reset only through the
+    cross pair, were left up to 9 mV apart by the gate transient of the
+    input pull, and that difference acts as an offset. Two 0.3/0.13 um
+    PMOS on the strobe that reset both drains to VDDA brought the flash
+    ties to +3.5 and -4.0 mV at tt and +2.9 and -2.7 mV at ss_cold with a
+    10 ps step limit, but the drains then start from VDDA and the even
+    comparators at ss_cold decided an input 10 mV past their tie after DL2.
+    The reset is not in the design, and the tie stays open; the flash sits
+    behind four stages, so 7 mV there is 0.4 mV at the input.
 42. **Stage ties 14.9 mV (odd) and 11.6 mV (even) too small at ff_hot.** The
-    flash ties at the same corner are within 6.1 mV. The cause is not found,
-    and it is open; the redundancy of the stages absorbs 100 mV.
+    flash ties at the same corner are within 6.1 mV. In a stage only DUP
+    is loaded (by the DAC and the logic) and QDN drives nothing, so the
+    unloaded output rises faster and kicks its latch node back up through
+    the output PMOS gate. With equal loads on both outputs in a bench copy
+    the ff_hot stage ties came within 0.6 mV. The trial comparator of note
+    41, which also moves the deadline switches to the output side, read
+    -2.1 and -1.7 mV at ff_hot in a shortened copy of the comparator bench
+    that searches fewer ties. It is open until the even deadline at ss_cold
+    holds with it; the redundancy of the stages absorbs 100 mV.
 43. **A later odd strobe misses the deadline at ss_cold.** With a 1 um pair
     in the odd strobe gate, the +Vref/4 comparator decided 14 ps after DL1
     for a 10 mV input. The odd pair stays at 2 um, which leaves 60 ps, and
@@ -376,13 +390,77 @@ Conversion logic and simulation
     through except mismatch sample 1, which stopped with "timestep too
     small" at 1115.78 ns, 0.78 ns after a falling clock edge, where the odd
     strobe fires at tt: the same kind of stop as note 54, so abstol did
-    not remove its cause. A trial outside CI put breakpoints every 50 ps
-    from 0.35 to 1.2 ns after each clock edge into the clock source, so
-    that no step of more than a few picoseconds crosses a strobe edge; it
-    ran the ff_hot case past 425.57 ns with 39 % more time points, and
-    sample 1 past 1115.78 ns, to 1130 ns, with the settings of notes 54
-    and 55 otherwise. It is not in the bench yet, as it needs a whole CI
-    run at the three corners and five samples; conversion_mismatch and
-    monotonic_mismatch stay on the pending list with sample 1 giving no
-    figure.
-
+    not remove its cause. Breakpoints every 50 ps from 0.35 to 1.3 ns after
+    each clock edge now keep every time step from crossing a strobe edge:
+    five pulse sources in the ramp bench, each loaded by a resistor, whose
+    corners fall on those instants (note 61). With them the tt ramp and
+    mismatch samples 1 and 2 ran through at tt, and sample 1 gave 3 LSB and
+    no reversal, with the same figures as before at tt (1 LSB, rms 0.473)
+    and at ss_cold (5 LSB, rms 1.166, 5 reversals), all on the reset level
+    that came before note 60. The ramp takes about 25 % more CPU, 37.9
+    minutes at ss_cold (make record-ramp-time).
+57. **Held common mode of 0.39 V at ss_cold.** The top plates follow about
+    0.45 of the output's common-mode fall through Cf. At ss_cold the reset
+    level left the 12/0.4 um pair about 0.1 V above its threshold, so the
+    pair stalled with X and Y near 0.55 V and the second pair drained the
+    outputs below threshold until the hold ended. The low residue then pulls
+    VCMI down through the top plates at the next reset (0.433 V at the
+    sampling edge, about 50 mV under its unloaded level), which starves the
+    pair again. With an ideal reset level of VDDA - 0.55 V, 0.515 V at the
+    sampling edge, the held common mode at ss_cold was 0.597 V. With
+    VDDA - 0.48 V it was 0.685 V and the input gain fell to 1.71, so the
+    corner sits on a slope of about 2.5 V/V. Notes 58 to 60 are the
+    attempts; note 60 was withdrawn (note 62).
+58. **Attempt: a lift of the top plates at release.** A MIM from ampd to
+    each amplifier input lifts the top plates as the amplifier starts,
+    without moving VCMI. 25 fF gave 0.647 V at ss_cold and 12 fF gave
+    0.569 V, but the step follows VDDA and is largest at ff_hot, where the
+    first pair is already in triode. The gain at ff_hot fell to 1.63 and
+    1.81, and tt rose to 0.690 and 0.648 V. Not kept.
+59. **Attempt: reset level 0.83 VDDA less 0.37 V.** A capacitor emptied at
+    VREFP was added to each pair and CB narrowed, which should have lifted
+    VCMI by 70 mV at ss_cold and left tt and ff_hot within 20 mV. The share
+    switches have about 0.6 V of gate drive at ss_cold and the low residue
+    loads VCMI, so it rose by only 21 mV and the held common mode by 73 mV,
+    to 0.465 V. tt and ff_hot read 0.609 and 0.595 V, with gains of 2.076
+    and 2.090. Narrower share switches made it worse (0.414 V at the
+    sampling edge) or lost the operating point at ss_cold.
+60. **Reset level 0.46 VDDA plus 0.08 V.** CA (595 fF, charged to
+    VREFP - VREFN and stacked under VDDA) now shares with a 552 fF capacitor
+    emptied at VREFP and a 156 fF capacitor emptied at VREFN, so VCMI moves
+    with less than half of VDDA. The share switches were widened to 24, 8
+    and 12 um. VCMI at the sampling edge reads 0.623, 0.471 and 0.686 V at
+    tt, ss_cold and ff_hot, against 0.595, 0.433 and 0.716 V before. At the
+    fixed trim code the worst chord gains are 2.078, 2.034 and 2.069, inside
+    1.92 to 2.08 at every corner (1.929 at ss_cold and 2.084 at ff_hot
+    before), and the input gain at ff_hot is 2.005. The held common mode is
+    0.617, 0.494 and 0.575 V, and stage 2 holds 0.611, 0.601 and 0.596 V.
+    The supply at tt fell from 0.989 to 0.976 mW, because CB no longer
+    draws from VDDA. The held common mode at ss_cold is still 106 mV under
+    0.6 V and the loop there still freezes 2.15 ns after release, after the
+    hold opens, so both stay open. The release comes 1.6 ns after the flip
+    at ss_cold, which leaves 1.1 ns before the freeze deadline against a
+    first peak at 1.7 ns, so the freeze needs an earlier release or a
+    faster loop at that corner.
+61. **A repeating PWL clock glitched at one edge.** The first form of the
+    breakpoints of note 56 was the clock itself, written as a PWL with
+    points every 50 ps and repeated every 10 ns (r=0). Every ramp run with
+    it, at tt, ss_cold and in two mismatch samples, read one code 7 to 9
+    LSB off, for the sample at 595.3 ns. The clock probe showed an extra
+    rising edge at 600.01 ns, 52 ps before the real one, so the logic
+    clocked twice in that cycle. The same source alone in a small deck,
+    with 10 ps and 35 ps steps, followed the pulse clock within 3 pV, and
+    the cause inside the simulator was not found. The ramp keeps the pulse
+    clock of the other benches and takes its breakpoints from separate
+    pulse sources.
+62. **The reset level of note 60 broke the ramp at ss_cold.** With it, the
+    ramp read 1 LSB (rms 0.469) and no reversal at tt and 1 LSB (rms 0.634)
+    at ff_hot, but 15 LSB, rms 2.21 and 11 reversals at ss_cold, against
+    5 LSB and 5 reversals with the earlier level (single ramps with the
+    breakpoints of note 56, make sim and make record-ramp-time). The
+    errors were isolated codes 4 to 15 LSB off, the size of a stage-1 or
+    stage-2 step, which points to decisions the logic and the DAC took
+    differently, not to the stage gain that the stage bench reads. The cause
+    was not traced. The reset level of note 60 is withdrawn and
+    vcmi_gen keeps the level of note 34; the figures of notes 57 to 60 stay
+    as the record of the attempts on the held common mode.

@@ -164,15 +164,18 @@ kept at 7 against the 1 that the logic bridges would set, on the KLU
 solver (doc/failures.rst, notes 49 to 55). The ramp starts from a power-up
 (every node at 0 V, VDDA ramped in 10 ns) instead of an operating point,
 which KLU lost in two mismatch samples, and uses abstol = 0.1 nA, without
-which Newton never converged after one odd strobe of the ff_hot ramp;
-mismatch sample 1 still stops at an odd strobe (note 56).
+which Newton never converged after one odd strobe of the ff_hot ramp. Five
+pulse sources in the ramp bench put breakpoints every 50 ps from 0.35 to
+1.3 ns after each clock edge, so that no time step crosses a comparator
+strobe, where mismatch sample 1 had stopped (notes 56 and 61).
 `make record-solver-ramp` (doc/runs/solver_ramp_tt.txt) runs the first
-260 ns of the tt ramp five ways side by side: the ramp's settings held the
-residues of stages 1 to 3 within 0.06, 0.42 and 0.99 mV of a 10 ps run at
-trtol 1 and the default abstol, and so did Sparse, for 358 and 406 s of CPU
-against the reference's 964 s; gear at trtol 1, an earlier setting, took
-664 s and was 0.81 and 2.24 mV off with one stage-3 comparison decided the
-other way; a 50 ps limit was 1.40 and 3.47 mV off, also with one flip.
+260 ns of the tt ramp five ways side by side, each with those breakpoints:
+the ramp's settings held the residues of stages 1 to 3 within 0.26, 0.65
+and 1.32 mV of a 10 ps run at trtol 1 and the default abstol, and so did
+Sparse, for 457 and 528 s of CPU against the reference's 1,187 s; gear at
+trtol 1, an earlier setting, took 761 s and was 0.89, 2.48 and 5.09 mV off
+with one stage-3 comparison decided the other way; a 50 ps limit was 0.57,
+1.20 and 2.40 mV off, with no flip, for 411 s.
 `make record-solver` (doc/runs/solver_tt.txt) compares the stage_gain bench
 at tt with its own 10 ps run: chord gain 2.0634 against 2.0636, fitted
 input gain 1.946 against 1.945, stage-2 gain 2.017 against 2.016, held
