@@ -464,3 +464,18 @@ Conversion logic and simulation
     was not traced. The reset level of note 60 is withdrawn and
     vcmi_gen keeps the level of note 34; the figures of notes 57 to 60 stay
     as the record of the attempts on the held common mode.
+63. **Attempts on the comparator ties of notes 41 and 42.** Each was run on
+    a trial copy of the comparator with a 10 ps step limit; the ff_hot
+    figures come from a shortened copy of the comparator bench, and are
+    the odd stage, flash and even stage tie errors. The drain reset of
+    note 41 alone gave -11.4, +3.6 and -10.7 mV. Adding 4 um input pulls
+    gave -13.3, +0.2 and -12.2 mV. Adding 4 um threshold switches instead
+    gave -2.4 mV and -9.2 mV for the stage ties, with the flash tie beyond
+    the search range. Moving the deadline switches to the output side
+    without the drain reset gave -2.1, +5.8 and -1.3 mV at ff_hot and +2.8,
+    +6.9 and +3.9 mV at tt, and every deadline margin at ss_cold went
+    negative. A drain equalizer in place of the reset (a 0.6 um PMOS on the
+    strobe, or an NMOS on its complement) left 4.0 to 8.4 mV at ss_cold and
+    missed deadlines too. Stiff 0.1 ohm references moved the odd tie by
+    2.6 mV, the bump that the input pulls put on VREFN. None is in the
+    design; comparator_ties stays on the pending list.
