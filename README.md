@@ -170,24 +170,26 @@ pulse sources in the ramp bench put breakpoints every 50 ps from 0.35 to
 strobe, where mismatch sample 1 had stopped (notes 56 and 61).
 `make record-solver-ramp` (doc/runs/solver_ramp_tt.txt) runs the first
 260 ns of the tt ramp five ways side by side, each with those breakpoints:
-the ramp's settings held the residues of stages 1 to 3 within 0.26, 0.65
-and 1.32 mV of a 10 ps run at trtol 1 and the default abstol, and so did
-Sparse, for 457 and 528 s of CPU against the reference's 1,187 s; gear at
-trtol 1, an earlier setting, took 761 s and was 0.89, 2.48 and 5.09 mV off
-with one stage-3 comparison decided the other way; a 50 ps limit was 0.57,
-1.20 and 2.40 mV off, with no flip, for 411 s.
+the ramp's settings held the residues of stages 1 to 3 within 0.08, 0.36
+and 0.86 mV of a 10 ps run at trtol 1 and the default abstol, and so did
+Sparse, for 205 and 245 s of CPU against the reference's 509 s; gear at
+trtol 1, an earlier setting, took 334 s and was 0.83, 2.37 and 5.03 mV off
+with one stage-3 comparison decided the other way; a 50 ps limit was 0.59,
+1.34 and 2.75 mV off, with no flip, for 184 s. The five ran at once on the
+eight cores; the earlier figures of the same run were about twice as long.
 `make record-solver` (doc/runs/solver_tt.txt) compares the stage_gain bench
 at tt with its own 10 ps run: chord gain 2.0634 against 2.0636, fitted
 input gain 1.946 against 1.945, stage-2 gain 2.017 against 2.016, held
 common mode 0.587 against 0.586 V, hold drift 0.33 against 0.37 mV and
 supply power 0.9890 against 0.9888 mW, for 3.1 against 9.4 minutes of CPU.
 
-The ramp at ss_cold took 30.3 minutes of CPU on one thread on KLU, from a
-power-up (`make record-ramp-time`, doc/runs/ramp_time_ss_cold.txt, 5 LSB
-and 5 reversals, run beside other simulations), against the aim of 1,200 s;
-the ramp's limit in signoff/adc.toml is 65 minutes. The whole CI of section
-1 took 2,349 s (39 minutes) on this machine's eight cores, and the run on
-commit 612a145 2,485 s, each with extra runs beside it, against the aim
+The ramp at ss_cold took 37.9 minutes of CPU on one thread on KLU, from a
+power-up, with the breakpoints (`make record-ramp-time`,
+doc/runs/ramp_time_ss_cold.txt, 5 LSB and 5 reversals, run beside other
+simulations), against the aim of 1,200 s; the ramp's limit in
+signoff/adc.toml is 80 minutes. The whole CI of section 1 took 2,349 s
+(39 minutes) on this machine's eight cores, and the run on commit 612a145
+2,485 s, each with extra runs beside it, against the aim
 of 30 minutes. The eight ramps start first and hold every core for about
 half an hour, so two cores would need more than CI's two hours; this
 stands in signoff/pending as ci_time.
