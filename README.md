@@ -27,16 +27,16 @@ signoff/pending is not met. The trim codes are those of `make trim`
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| conversion_tt | at most 1 LSB | 1 LSB (rms 0.47 LSB) | tt | `.ci/run` on a clean clone of commit 46035f4 (`signoff run signoff/adc.toml`, see below) |
+| conversion_tt | at most 1 LSB | 1 LSB (rms 0.47 LSB) | tt | `.ci/run` on a clean clone of commit 3493bf4 (`signoff run signoff/adc.toml`, see below) |
 | monotonic_tt | 0 reversals | 0 | tt | same run |
 | conversion, monotonic | at most 1 LSB, 0 reversals | 5 LSB (rms 1.17) and 5 reversals at ss_cold; 1 LSB (rms 0.46) and none at ff_hot | ss_cold / ff_hot | same run |
-| conversion_mismatch, monotonic_mismatch | at most 1 LSB, 0 reversals | 1, 1, 2 and 1 LSB, no reversal, in samples 2 to 5; sample 1 stopped with "timestep too small" at 1115.78 ns | tt samples | same run |
+| conversion_mismatch, monotonic_mismatch | at most 1 LSB, 0 reversals | 3, 1, 1, 2 and 1 LSB (rms 0.82, 0.41, 0.56, 0.69 and 0.66) in samples 1 to 5, no reversal | tt samples | same run |
 | residue_gain | 1.92 to 2.08 | 2.063 / 1.929 / 2.084 | tt / ss_cold / ff_hot | same run, and `make record-stage-gain` (doc/runs/stage_gain_corners.txt) |
-| hold_drift | at most 12.5 mV | 0.33 / 3.86 / 0.18 mV | tt / ss_cold / ff_hot | same runs |
-| stability | at most 12.5 mV | 2.40 / 0 / 3.91 mV | tt / ss_cold / ff_hot | same runs |
-| stage1_noise (stretch, estimate from .noise of the sampling network) | none | 290 / 231 / 450 uV | tt / ss_cold / ff_hot | the CI run |
+| hold_drift | at most 12.5 mV | 0.33 / 3.86 / 0.18 mV | tt / ss_cold / ff_hot | same run |
+| stability | at most 12.5 mV | 2.40 / 0 / 3.91 mV | tt / ss_cold / ff_hot | same run |
+| stage1_noise (stretch, estimate from .noise of the sampling network) | none | 290 / 231 / 450 uV | tt / ss_cold / ff_hot | same run |
 | supply_rejection | at most 1 LSB | 0 / 0 / 1 LSB | tt / ss_cold / ff_hot | same run |
-| power | below 1 mW | 0.989 mW | tt | same run |
+| power | below 1 mW | 0.989 mW from VDDA; the reference pins deliver a further 0.045 mW (reference_mw) | tt | same run |
 | power_down | below 2 uA | 1.21 uA | ff_hot | same run |
 | wakeup | at most 8 cycles | 7 / 7 / 7 cycles | tt / ss_cold / ff_hot | same run |
 | startup | at most 5 cycles | 8 / 4 / 9 cycles | tt / ss_cold / ff_hot | same run |
@@ -44,13 +44,11 @@ signoff/pending is not met. The trim codes are those of `make trim`
 | sndr, missing_codes, model_agreement | | not built | | |
 | logic_bench, logic_reset, slack_slow, slack_fast, route_violations | | not built | | |
 
-That CI run ended in SIGNOFF FAIL after 2,349 s, because mismatch sample 1
-stopped and monotonic_mismatch, which was not on the pending list then, had
-no value in one sample; two extra ngspice runs of the ramp shared the
-machine for its last 15 minutes. With the row listed again, `.ci/run` on a
-clean clone of commit 612a145 ended in SIGNOFF OPEN, exit 0, after 2,485 s,
-with the same figures; one extra ngspice run shared the machine for most
-of it.
+That CI run ended in SIGNOFF OPEN, exit 0, after 1,912 s, with no other
+simulation on the machine; no ngspice run in it stopped with "timestep too
+small". Every ramp, mismatch sample 1 too, ran to its end with the
+breakpoints of section 5. signoff noted that the supply bench's operating
+point converged only by ngspice's transient fallback.
 
 The recorded stage_gain runs (doc/runs/stage_gain_corners.txt) also give
 the fitted input and DAC gains of residue = a Vin - b 0.4 d, an estimate
@@ -187,9 +185,9 @@ The ramp at ss_cold took 37.9 minutes of CPU on one thread on KLU, from a
 power-up, with the breakpoints (`make record-ramp-time`,
 doc/runs/ramp_time_ss_cold.txt, 5 LSB and 5 reversals, run beside other
 simulations), against the aim of 1,200 s; the ramp's limit in
-signoff/adc.toml is 80 minutes. The whole CI of section 1 took 2,349 s
-(39 minutes) on this machine's eight cores, and the run on commit 612a145
-2,485 s, each with extra runs beside it, against the aim
-of 30 minutes. The eight ramps start first and hold every core for about
-half an hour, so two cores would need more than CI's two hours; this
+signoff/adc.toml is 80 minutes. The whole CI of section 1 took 1,912 s (31.9 minutes) on this
+machine's eight cores in the run of commit 3493bf4, against the aim of 30
+minutes. Its eight ramps start first, all at once, and ran 1,231 to 1,309 s
+each; two cores would need four such rounds, about 85 minutes, before the
+other benches, which leaves little of CI's two hours; this
 stands in signoff/pending as ci_time.
