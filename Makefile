@@ -75,6 +75,12 @@ CORNER      ?= tt
 corner_tt      := tt typ typ 27 1.2
 corner_ss_cold := ss wcs wcs -40 1.08
 corner_ff_hot  := ff bcs bcs 85 1.32
+
+# crossings inside the specification's ranges, outside the locked corners
+corner_ss_fast_cold := ss typ typ -40 1.32
+corner_ff_slow_hot  := ff typ typ 85 1.08
+corner_ss_cold_bcs  := ss bcs bcs -40 1.08
+corner_ff_hot_wcs   := ff wcs wcs 85 1.32
 corner_words    = $(or $(corner_$(CORNER)),$(error unknown CORNER $(CORNER)))
 RUN_DIR         = $(ROOT)/$(BUILD)/run/$(basename $(notdir $(DECK)))-$(CORNER)
 

@@ -19,17 +19,18 @@ venable enable_source 0 {vdd}
 vinput_p input_p_source 0 sin({input_cm} {amplitude/2} {frequency})
 vinput_n input_n_source 0 sin({input_cm} {-amplitude/2} {frequency})
 
-* supply power over 32 whole cycles after wake-up
-.meas tran supply_current avg i(vsupply) from=80n to=400n
+* power at each pin over 32 whole cycles after wake-up
+* The DAC and the reset level draw their charge from VREFP and VREFN, so the
+* row reads the sum of the three pins.
+.meas tran vdda_w  avg par('-v(VDDA)*i(vsupply)')  from=80n to=400n
+.meas tran vrefp_w avg par('-v(VREFP)*i(vref_p)')  from=80n to=400n
+.meas tran vrefn_w avg par('-v(VREFN)*i(vref_n)')  from=80n to=400n
 .meas tran least_current min i(vsupply) from=80n to=400n
-.meas tran analog_mw param='-1000*vdd*supply_current'
-.meas tran peak_ma param='-1000*least_current'
-
-* Power delivered by the reference pins, printed beside the row's VDDA figure.
-* The DAC and the reset level draw their charge from VREFP and VREFN.
-.meas tran refp_current avg i(vref_p) from=80n to=400n
-.meas tran refn_current avg i(vref_n) from=80n to=400n
-.meas tran reference_mw param='-1000*(vref_high*refp_current+vref_low*refn_current)'
+.meas tran vdda_mw   param='1000*vdda_w'
+.meas tran vrefp_mw  param='1000*vrefp_w'
+.meas tran vrefn_mw  param='1000*vrefn_w'
+.meas tran analog_mw param='1000*(vdda_w+vrefp_w+vrefn_w)'
+.meas tran peak_ma   param='-1000*least_current'
 
 * Boosted gates and dynamic latches float at DC, so rshunt gives the
 * operating point a path to ground. Trapezoidal integration with a 35 ps
@@ -37,7 +38,7 @@ vinput_n input_n_source 0 sin({input_cm} {-amplitude/2} {frequency})
 * solver, whose factoring takes a tenth of Sparse's on this circuit. make
 * record-solver compares these settings with a 10 ps run.
 .option method=trap rshunt=1e12 klu
-.save i(vsupply) i(vref_p) i(vref_n)
+.save i(vsupply) i(vref_p) i(vref_n) v(VDDA) v(VREFP) v(VREFN)
 .tran 100p 400n 0 35p
 
 .control

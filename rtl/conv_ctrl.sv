@@ -47,8 +47,15 @@ module conv_ctrl #(
     logic signed [7:0] sum;
     logic [1:0]        flash;
 
-    always_ff @(posedge clk) begin
-        if (!enabled[0]) begin
+    // ENR low clears every register at once, so that the outputs fall with
+    // the clock stopped at either level. Only the release waits for a clock.
+    always_ff @(posedge clk or negedge enable) begin
+        if (!enable) begin
+            stage1_rise <= '0;
+            stage1_pair <= '0;
+            stage2_pair <= '0;
+            stage3_pair <= '0;
+        end else if (!enabled[0]) begin
             stage1_rise <= '0;
             stage1_pair <= '0;
             stage2_pair <= '0;
@@ -61,7 +68,7 @@ module conv_ctrl #(
         end
     end
 
-    always_ff @(negedge clk) begin
+    always_ff @(negedge clk or negedge enable) begin
         if (!enable) begin
             stage1_fall  <= '0;
             stage2_fall  <= '0;
@@ -86,8 +93,11 @@ module conv_ctrl #(
     assign sum   = 8'sd30 + 8'(16 * stage1_last) + 8'(8 * stage2_last)
                  + 8'(4 * stage3_last) + 8'(2 * stage4_last) + 8'($signed({1'b0, flash}));
 
-    always_ff @(posedge clk) begin
-        if (!enabled[0]) begin
+    always_ff @(posedge clk or negedge enable) begin
+        if (!enable) begin
+            dout  <= '0;
+            valid <= 1'b0;
+        end else if (!enabled[0]) begin
             dout  <= '0;
             valid <= 1'b0;
         end else begin

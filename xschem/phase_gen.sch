@@ -524,3 +524,27 @@ C {lab_pin.sym} 2080 3280 0 0 {name=l350 lab=STB1_READY}
 C {lab_pin.sym} 2120 3310 2 0 {name=l351 lab=VSSA}
 C {lab_pin.sym} 2120 3280 2 0 {name=l352 lab=VSSA}
 T {half the PMOS, for a balanced edge} 2040 3330 0 0 0.2 0.2 {}
+T {asynchronous clear} 2340 700 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=MEP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 830 2 0 {name=l901 lab=ENB}
+C {lab_pin.sym} 2380 800 0 0 {name=l902 lab=EN}
+C {lab_pin.sym} 2420 770 2 0 {name=l903 lab=VDDA}
+C {lab_pin.sym} 2420 800 2 0 {name=l904 lab=VDDA}
+T {long, as it leaks while powered down} 2340 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 800 0 0 {name=MEN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 770 2 0 {name=l905 lab=ENB}
+C {lab_pin.sym} 2680 800 0 0 {name=l906 lab=EN}
+C {lab_pin.sym} 2720 830 2 0 {name=l907 lab=VSSA}
+C {lab_pin.sym} 2720 800 2 0 {name=l908 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 800 0 0 {name=MCM l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 770 2 0 {name=l909 lab=MASTER}
+C {lab_pin.sym} 2980 800 0 0 {name=l910 lab=ENB}
+C {lab_pin.sym} 3020 830 2 0 {name=l911 lab=VSSA}
+C {lab_pin.sym} 3020 800 2 0 {name=l912 lab=VSSA}
+T {clears MASTER, so that a release waits for a low clock} 2940 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 800 0 0 {name=MCS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 830 2 0 {name=l913 lab=SLAVE}
+C {lab_pin.sym} 3280 800 0 0 {name=l914 lab=EN}
+C {lab_pin.sym} 3320 770 2 0 {name=l915 lab=VDDA}
+C {lab_pin.sym} 3320 800 2 0 {name=l916 lab=VDDA}
+T {sets SLAVE, so ENR falls with the clock stopped at either level} 3240 850 0 0 0.2 0.2 {}

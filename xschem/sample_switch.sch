@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sample_switch.sch    bootstrapped bottom-plate switches, top-plate gate} -600 -400 0 0 0.5 0.5 {}
+T {sample_switch.sch    bootstrapped bottom-plate transmission gates, top-plate gate} -600 -400 0 0 0.5 0.5 {}
 C {ipin.sym} -600 -300 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -600 -260 0 0 {name=p2 lab=TOP}
 C {ipin.sym} -600 -220 0 0 {name=p3 lab=VCMI}
@@ -19,13 +19,13 @@ C {ipin.sym} -600 100 0 0 {name=p11 lab=SMP}
 C {iopin.sym} -600 140 0 0 {name=p12 lab=VDDA}
 C {iopin.sym} -600 180 0 0 {name=p13 lab=VSSA}
 T {local complements} 0 420 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MP1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 2 0 {name=l1 lab=TRKB}
 C {lab_pin.sym} -20 520 0 0 {name=l2 lab=TRK}
 C {lab_pin.sym} 20 490 2 0 {name=l3 lab=VDDA}
 C {lab_pin.sym} 20 520 2 0 {name=l4 lab=VDDA}
-T {two gates, 2 um in all} -60 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 um of PMOS gate, 70 ps at ss_cold} -60 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=MN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 490 2 0 {name=l5 lab=TRKB}
 C {lab_pin.sym} 280 520 0 0 {name=l6 lab=TRK}
 C {lab_pin.sym} 320 550 2 0 {name=l7 lab=VSSA}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 880 980 0 0 {name=l126 lab=GATE}
 C {lab_pin.sym} 920 1010 2 0 {name=l127 lab=TRKB}
 C {lab_pin.sym} 920 980 2 0 {name=l128 lab=VSSA}
 T {source on TRKB, so no fight at the end} 840 1030 0 0 0.2 0.2 {}
-T {bottom-plate switches} 0 1080 0 0 0.35 0.35 {}
+T {bottom-plate transmission gates} 0 1080 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1180 0 0 {name=MS1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1150 2 0 {name=l53 lab=B1}
 C {lab_pin.sym} -20 1180 0 0 {name=l54 lab=GATE}
@@ -140,6 +140,39 @@ C {lab_pin.sym} 1480 1180 0 0 {name=l74 lab=GATE}
 C {lab_pin.sym} 1520 1210 2 0 {name=l75 lab=VIN}
 C {lab_pin.sym} 1520 1180 2 0 {name=l76 lab=VSSA}
 T {120 fF of flash inputs} 1440 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1460 0 0 {name=MSP1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1430 2 0 {name=l200 lab=B1}
+C {lab_pin.sym} -20 1460 0 0 {name=l201 lab=TRKB}
+C {lab_pin.sym} 20 1490 2 0 {name=l202 lab=VIN}
+C {lab_pin.sym} 20 1460 2 0 {name=l203 lab=VDDA}
+T {W of MS1, Ron within 8 % (18 % alone) over 0.4 to 0.8 V at ss_cold} -60 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1460 0 0 {name=MSP2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1430 2 0 {name=l204 lab=B2}
+C {lab_pin.sym} 280 1460 0 0 {name=l205 lab=TRKB}
+C {lab_pin.sym} 320 1490 2 0 {name=l206 lab=VIN}
+C {lab_pin.sym} 320 1460 2 0 {name=l207 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1460 0 0 {name=MSP3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1430 2 0 {name=l208 lab=B3}
+C {lab_pin.sym} 580 1460 0 0 {name=l209 lab=TRKB}
+C {lab_pin.sym} 620 1490 2 0 {name=l210 lab=VIN}
+C {lab_pin.sym} 620 1460 2 0 {name=l211 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1460 0 0 {name=MSP4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1430 2 0 {name=l212 lab=B4}
+C {lab_pin.sym} 880 1460 0 0 {name=l213 lab=TRKB}
+C {lab_pin.sym} 920 1490 2 0 {name=l214 lab=VIN}
+C {lab_pin.sym} 920 1460 2 0 {name=l215 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1460 0 0 {name=MSP5 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1430 2 0 {name=l216 lab=BF}
+C {lab_pin.sym} 1180 1460 0 0 {name=l217 lab=TRKB}
+C {lab_pin.sym} 1220 1490 2 0 {name=l218 lab=VIN}
+C {lab_pin.sym} 1220 1460 2 0 {name=l219 lab=VDDA}
+T {W of MS5, 100 fF} 1140 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1460 0 0 {name=MSP6 l=0.13u w=5.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1430 2 0 {name=l220 lab=BK}
+C {lab_pin.sym} 1480 1460 0 0 {name=l221 lab=TRKB}
+C {lab_pin.sym} 1520 1490 2 0 {name=l222 lab=VIN}
+C {lab_pin.sym} 1520 1460 2 0 {name=l223 lab=VDDA}
+T {W of MS6, 120 fF} 1440 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 1180 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1800 1150 2 0 {name=l77 lab=VIN}
 C {lab_pin.sym} 1800 1210 2 0 {name=l78 lab=VSSA}

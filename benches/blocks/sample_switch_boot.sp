@@ -43,8 +43,19 @@ xcap topp topn bp1 bp2 bp3 bp4 bpf bn1 bn2 bn3 bn4 bnf vssa mdac_caps
 xckp bkp vssa cap_cmim w=6.27u l=6.27u m=1
 xckn bkn vssa cap_cmim w=6.27u l=6.27u m=1
 
+* largest oxide voltages of the switches and lowest bottom plate
+* B2 to B4 carry the same load as B1, so B1 stands for the four units.
+bngs ngs 0 v=max(abs(v(xsp.gate)-v(inp)), abs(v(xsn.gate)-v(inn)))
+bngd ngd 0 v=max(max(max(abs(v(xsp.gate)-v(bp1)), abs(v(xsp.gate)-v(bpf))), abs(v(xsp.gate)-v(bkp))),
++ max(max(abs(v(xsn.gate)-v(bn1)), abs(v(xsn.gate)-v(bnf))), abs(v(xsn.gate)-v(bkn))))
+bpgs pgs 0 v=max(abs(v(xsp.trkb)-v(inp)), abs(v(xsn.trkb)-v(inn)))
+bpgd pgd 0 v=max(max(max(abs(v(xsp.trkb)-v(bp1)), abs(v(xsp.trkb)-v(bpf))), abs(v(xsp.trkb)-v(bkp))),
++ max(max(abs(v(xsn.trkb)-v(bn1)), abs(v(xsn.trkb)-v(bnf))), abs(v(xsn.trkb)-v(bkn))))
+bbot bottom 0 v=min(min(min(v(bp1), v(bpf)), v(bkp)), min(min(v(bn1), v(bnf)), v(bkn)))
+
 .save v(p1) v(p1e) v(inp) v(inn)
 + v(xsp.base) v(xsp.gate) v(xsp.boot) v(xsn.base) v(xsn.gate) v(xsn.boot)
++ v(ngs) v(ngd) v(pgs) v(pgd) v(bottom)
 .tran 5p 53n 0 10p
 
 .control
@@ -64,5 +75,10 @@ meas tran boot_p_max max v(xsp.boot) from=12n to=53n
 meas tran base_n_min min v(xsn.base) from=12n to=53n
 meas tran gate_n_max max v(xsn.gate) from=12n to=53n
 meas tran boot_n_max max v(xsn.boot) from=12n to=53n
+meas tran bottom_min min v(bottom) from=12n to=53n
+meas tran nmos_gate_source_max max v(ngs) from=12n to=53n
+meas tran nmos_gate_drain_max max v(ngd) from=12n to=53n
+meas tran pmos_gate_source_max max v(pgs) from=12n to=53n
+meas tran pmos_gate_drain_max max v(pgd) from=12n to=53n
 .endc
 .end

@@ -79,8 +79,12 @@ foreach tsample 14.75e-9 24.75e-9
 end
 
 * time constant from 10 mV steps inside the track
+* BK has no top plate, so its time constant is the bottom switch's own and
+* shows how the switch resistance moves over the five input levels.
 let tau_max = 0
 let missed_crossings = 0
+let flash_tau_min = 1
+let flash_tau_max = 0
 foreach tstep 32.8e-9 42.8e-9 52.8e-9 62.8e-9 72.8e-9
   let first = floor($tstep / step)
   let last = first + floor(1.8e-9 / step)
@@ -99,13 +103,27 @@ foreach tstep 32.8e-9 42.8e-9 52.8e-9 62.8e-9 72.8e-9
     if tau > tau_max
       let tau_max = tau
     end
+    if $node eq 'dk'
+      let below = trace[index - 1]
+      let fine = (index - 1 - first + (level - below) / (trace[index] - below)) * step
+      if fine < flash_tau_min
+        let flash_tau_min = fine
+      end
+      if fine > flash_tau_max
+        let flash_tau_max = fine
+      end
+    end
   end
 end
 
 let tau_worst_ns = tau_max * 1e9
 let settle_error_mv = settle_max * 1e3
+let flash_tau_min_ns = flash_tau_min * 1e9
+let flash_tau_max_ns = flash_tau_max * 1e9
 print tau_worst_ns
 print settle_error_mv
+print flash_tau_min_ns
+print flash_tau_max_ns
 print missed_crossings
 .endc
 .end
