@@ -102,7 +102,7 @@ sim: all
 # ------------------------------------------------------------------------------
 
 RUNS := doc/runs
-.PHONY: record-stage-gain record-settle record-threshold record-comparator record-ramp-time record-solver record-solver-ramp record-step trim
+.PHONY: record-crossed record-stage-gain record-settle record-threshold record-comparator record-ramp-time record-solver record-solver-ramp record-step trim
 
 record-stage-gain: all
 	@mkdir -p $(RUNS)
@@ -199,6 +199,27 @@ record-step: record-stage-gain
 	  tt=$(BUILD)/signoff/adc.sim.stage_gain/spec/stage_gain/tt \
 	  ss_cold=$(BUILD)/signoff/adc.sim.stage_gain/spec/stage_gain/ss_cold \
 	  ff_hot=$(BUILD)/signoff/adc.sim.stage_gain/spec/stage_gain/ff_hot
+
+# Each block's shortest bench once at the four crossings of supply,
+# temperature and process that the specification's ranges allow, the
+# passives at their own extremes and at the opposite ones. A run that fails
+# is recorded with its exit status and the target goes on.
+CROSSINGS := ss_fast_cold ff_slow_hot ss_cold_bcs ff_hot_wcs
+CROSSED   := benches/blocks/sample_switch_settle.sp benches/blocks/dac_settle.sp \
+             benches/blocks/strongarm_power.sp benches/blocks/vcmi_disturb.sp \
+             benches/blocks/phase_timing.sp benches/stage_gain.sp
+record-crossed: all
+	@mkdir -p $(RUNS)
+	{ echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice || echo ', with uncommitted schematics')"; \
+	  for deck in $(CROSSED); do for corner in $(CROSSINGS); do \
+	    echo; echo "== $$(basename $$deck .sp) at $$corner: $$(echo $(corner_$$corner))"; \
+	    $(MAKE) -s sim DECK=$$deck CORNER=$$corner 2>&1 | grep -v '^ *[a-z_0-9]* *= .* \(from\|targ\|at\)=' ; \
+	    status=$${PIPESTATUS[0]}; \
+	    if [ $$deck = benches/stage_gain.sp ] && [ $$status = 0 ]; then \
+	      $(BUILD)/venv/bin/python -m ammonite.post stage_gain --dir $(ROOT)/$(BUILD)/run/stage_gain-$$corner --from 82n 2>&1; \
+	      status=$$?; fi; \
+	    echo "exit status $$status"; \
+	  done; done; } 2>&1 | tee $(RUNS)/crossed_corners.txt
 
 trim: all
 	@mkdir -p $(RUNS)

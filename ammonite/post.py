@@ -75,19 +75,26 @@ def supply(folder, start, count):
             "max_error_lsb": int(np.max(np.abs(found - ideal)))}
 
 
-def wakeup(folder, settle_mv=2.0, window=20):
-    changes, outputs = run_record(folder, ["denable"])
-    rises = [edge for edge, _, _ in outputs]
-    enabled = [index for index, edge in enumerate(rises) if vcd.value_at(changes["denable"], edge) == "1"]
-    if not enabled:
-        raise ValueError("EN is never high at a rising clock edge")
-    start = enabled[0]
+# transients of the wakeup bench: their folders and the names of their figures
+WAKEUP_RUNS = {"supply": "supply", "held": "held"}
 
-    # first valid code
+
+def wakes(changes, rises):
+    """Edge indices at which EN is registered high after being low, or at the first edge."""
+    levels = [vcd.value_at(changes["denable"], edge) for edge in rises]
+    return [index for index, level in enumerate(levels)
+            if level == "1" and (index == 0 or levels[index - 1] != "1")]
+
+
+def wake_run(folder, settle_mv, window):
+    """Figures of each wake in one transient: cycles to the first valid code, code errors, reset-level settling."""
+    changes = vcd.read(Path(folder) / "codes.vcd", [*SIGNALS, "denable"])
+    outputs = codes.output_codes(changes)
+    rises = [edge for edge, _, _ in outputs]
+    found = wakes(changes, rises)
+    if not found:
+        raise ValueError(f"EN is never high at a rising clock edge in {folder}")
     flagged = [index for index, (_, _, flag) in enumerate(outputs) if flag]
-    if not flagged:
-        raise ValueError("no code is ever flagged valid")
-    cycles = flagged[0] - start
 
     # every flagged code against its sample
     instants = vcd.edges(changes["dsample"], rising=False)
@@ -101,19 +108,53 @@ def wakeup(folder, settle_mv=2.0, window=20):
         ideal = codes.ideal_code(codes.interpolate(times, values, [sample]))[0]
         errors.append(abs(outputs[index][1] - ideal))
 
-    # reset level read at each sampling edge after enable
     vcmi_times, vcmi_values = waveform(Path(folder) / "vcmi.txt")
-    read = [time for time in instants if time > rises[start]]
-    levels = codes.interpolate(vcmi_times, vcmi_values, read)
-    if len(levels) <= window:
-        raise ValueError(f"only {len(levels)} reads of the reset level, more than {window} wanted")
-    figures = {"cycles": cycles, "error_lsb": int(max(errors)), "valid_codes": len(flagged)}
-    bias = settled_from(levels, settle_mv * 1e-3, window)
-    if bias is None:
+    results, notes = [], []
+    for number, start in enumerate(found):
+        stop = found[number + 1] if number + 1 < len(found) else len(outputs)
+        after = [index for index in flagged if start <= index < stop]
+        if not after:
+            raise ValueError(f"no code is flagged valid after the wake at edge {start} in {folder}")
+        wake = {"cycles": after[0] - start}
+
+        # reset level read at each sampling edge from this wake until EN is next registered low
+        low = [index for index in range(start, stop) if vcd.value_at(changes["denable"], rises[index]) != "1"]
+        end = rises[low[0]] if low else rises[-1]
+        read = [time for time in instants if rises[start] < time < end]
+        if len(read) <= window:
+            notes.append(f"the reset level after the wake at edge {start} in {folder} is not judged: "
+                         f"{len(read)} reads before EN falls or the run ends, more than {window} wanted")
+        else:
+            levels = codes.interpolate(vcmi_times, vcmi_values, read)
+            bias = settled_from(levels, settle_mv * 1e-3, window)
+            wake["settled"] = bias is not None
+            if bias is None:
+                notes.append(f"the reset level after the wake at edge {start} in {folder} never stays "
+                             f"within {settle_mv} mV for {window} cycles")
+            else:
+                wake |= {"bias_cycles": bias + 1, "vcmi_mv": float(levels[bias + window] * 1e3)}
+        results.append(wake)
+    return results, errors, len(flagged), notes
+
+
+def wakeup(folder, settle_mv=2.0, window=20, runs=WAKEUP_RUNS):
+    """Worst wake of every run: cycles to the first valid code, code error, reset-level settling."""
+    figures, every_wake, errors, notes, flagged = {}, [], [], [], 0
+    for subfolder, name in runs.items():
+        results, run_errors, run_flagged, run_notes = wake_run(Path(folder) / subfolder, settle_mv, window)
+        errors += run_errors
+        notes += run_notes
+        flagged += run_flagged
+        for number, wake in enumerate(results, 1):
+            every_wake.append(wake)
+            figures |= {f"{key}_{name}{number}": value for key, value in wake.items() if key != "settled"}
+    figures |= {"cycles": max(wake["cycles"] for wake in every_wake), "error_lsb": int(max(errors)),
+                "valid_codes": flagged}
+    judged = [wake for wake in every_wake if "settled" in wake]
+    if not judged or not all(wake["settled"] for wake in judged):
         # startup has no figure: the row fails on its missing value, the others keep theirs
-        return figures, [f"bias_cycles not measured: the reset level never stays within {settle_mv} mV "
-                         f"for {window} cycles in the run"]
-    return figures | {"bias_cycles": bias + 1, "vcmi_mv": float(levels[bias + window] * 1e3)}, []
+        return figures, notes + ["bias_cycles not printed: the reset level is not settled after every judged wake"]
+    return figures | {"bias_cycles": max(wake["bias_cycles"] for wake in judged)}, notes
 
 
 def settled_from(levels, tolerance, window):

@@ -24,7 +24,8 @@ def write_vcd(path, names, events):
     path.write_text("\n".join(lines) + "\n")
 
 
-def folder_with(code_of_sample, samples, first=8, extra_cycles=5, valid_from=0, vin=None, enable_from=0):
+def folder_with(code_of_sample, samples, first=8, extra_cycles=5, valid_from=0, vin=None, enable_from=0,
+                enabled=None, valid_of=None):
     """A run folder whose logic returns code_of_sample(k) three cycles after sample k."""
     folder = Path(tempfile.mkdtemp())
     cycles = first + samples + extra_cycles
@@ -37,10 +38,13 @@ def folder_with(code_of_sample, samples, first=8, extra_cycles=5, valid_from=0, 
         sample = cycle - codes.LATENCY - first
         value = code_of_sample(sample) if 0 <= sample < samples else 0
         flag = 1 if 0 <= sample and cycle - codes.LATENCY >= valid_from else 0
+        if valid_of is not None:
+            flag = int(valid_of(cycle))
         for bit, name in enumerate(codes.BITS):
             events.append((start + 1e-9, name, value >> (5 - bit) & 1))
         events.append((start + 1e-9, "valid", flag))
-        events.append((start + 0.5e-9, "denable", 1 if cycle >= enable_from else 0))
+        on = enabled(cycle) if enabled is not None else cycle >= enable_from
+        events.append((start + 0.5e-9, "denable", 1 if on else 0))
     write_vcd(folder / "codes.vcd", names, events)
     times = np.linspace(0, cycles * PERIOD, 4 * cycles + 1)
     values = vin(times) if vin else np.zeros_like(times)
@@ -204,6 +208,9 @@ def vcmi_file(folder, step_at, high=0.7, low=0.6, wobble=0.0):
     np.savetxt(folder / "vcmi.txt", np.column_stack([times, values]))
 
 
+ONE_RUN = {".": "supply"}
+
+
 class WakeupPostTest(unittest.TestCase):
     mid = int(codes.ideal_code(np.array([0.0]))[0])
 
@@ -215,51 +222,103 @@ class WakeupPostTest(unittest.TestCase):
         # EN is first high at the edge of cycle 3; the first valid code leaves at cycle 11
         folder = self.folder()
         vcmi_file(folder, step_at=62e-9)
-        figures, notes = post.wakeup(folder)
+        figures, notes = post.wakeup(folder, runs=ONE_RUN)
         self.assertEqual(figures["cycles"], 8)
         self.assertEqual(figures["error_lsb"], 0)
         # reads at 35.3, 45.3 and 55.3 ns are still high, the fourth is settled
         self.assertEqual(figures["bias_cycles"], 4)
-        self.assertAlmostEqual(figures["vcmi_mv"], 600.0, places=6)
+        self.assertAlmostEqual(figures["vcmi_mv_supply1"], 600.0, places=6)
         self.assertEqual(notes, [])
 
     def test_later_step_counts_more(self):
         folder = self.folder()
         vcmi_file(folder, step_at=92e-9)
-        self.assertEqual(post.wakeup(folder)[0]["bias_cycles"], 7)
+        self.assertEqual(post.wakeup(folder, runs=ONE_RUN)[0]["bias_cycles"], 7)
 
     def test_late_valid_flag_counts(self):
         folder = self.folder(valid_from=14)
         vcmi_file(folder, step_at=62e-9)
-        self.assertEqual(post.wakeup(folder)[0]["cycles"], 14)
+        self.assertEqual(post.wakeup(folder, runs=ONE_RUN)[0]["cycles"], 14)
 
     def test_code_error_both_signs(self):
         for code, error in ((self.mid + 2, 2), (self.mid - 3, 3)):
             folder = self.folder(code=code)
             vcmi_file(folder, step_at=62e-9)
-            self.assertEqual(post.wakeup(folder)[0]["error_lsb"], error)
+            self.assertEqual(post.wakeup(folder, runs=ONE_RUN)[0]["error_lsb"], error)
 
     def test_unsettled_level_has_no_figure(self):
         folder = self.folder()
         vcmi_file(folder, step_at=62e-9, wobble=0.005)
-        figures, notes = post.wakeup(folder)
+        figures, notes = post.wakeup(folder, runs=ONE_RUN)
         self.assertNotIn("bias_cycles", figures)
         self.assertEqual(figures["cycles"], 8)
-        self.assertEqual(len(notes), 1)
+        self.assertEqual(len(notes), 2)
 
     def test_missing_level_fails(self):
         folder = self.folder()
         with self.assertRaises(FileNotFoundError):
-            post.wakeup(folder)
+            post.wakeup(folder, runs=ONE_RUN)
 
     def test_garbled_level_fails(self):
         folder = self.folder()
         (folder / "vcmi.txt").write_text("0 0.6\n1e-9 high\n")
         with self.assertRaises(ValueError):
-            post.wakeup(folder)
+            post.wakeup(folder, runs=ONE_RUN)
 
     def test_never_enabled_fails(self):
         folder = folder_with(lambda k: self.mid, 40, enable_from=100)
         vcmi_file(folder, step_at=62e-9)
+        with self.assertRaises(ValueError):
+            post.wakeup(folder, runs=ONE_RUN)
+
+    def dropped(self, first_valid, second_valid, code_after_drop=None):
+        """EN registered high at edges 3 to 21 and again from 25; codes valid from the given edges."""
+        def code(sample):
+            return code_after_drop if code_after_drop is not None and sample >= 11 else self.mid
+        valid = lambda cycle: first_valid <= cycle <= 22 or cycle >= second_valid
+        folder = folder_with(code, 40, extra_cycles=3, enabled=lambda cycle: 2 <= cycle <= 20 or cycle >= 24,
+                             valid_of=valid)
+        vcmi_file(folder, step_at=262e-9)
+        return folder
+
+    def test_every_wake_counts_in_both_orders(self):
+        for first_valid, second_valid, cycles in ((11, 34, 9), (12, 32, 9), (10, 33, 8)):
+            figures, _ = post.wakeup(self.dropped(first_valid, second_valid), runs=ONE_RUN)
+            self.assertEqual(figures["cycles"], cycles)
+            self.assertEqual(figures["cycles_supply1"], first_valid - 3)
+            self.assertEqual(figures["cycles_supply2"], second_valid - 25)
+
+    def test_short_wake_is_noted_not_judged(self):
+        # the level steps at 26.2 cycles: settled from the second read after edge 25
+        figures, notes = post.wakeup(self.dropped(11, 34), runs=ONE_RUN)
+        self.assertEqual(figures["bias_cycles"], 2)
+        self.assertNotIn("bias_cycles_supply1", figures)
+        self.assertEqual(len(notes), 1)
+        self.assertIn("not judged", notes[0])
+
+    def test_stale_code_after_drop_counts(self):
+        # samples 11 on leave from edge 22: the one at edge 22, still flagged, is 4 LSB off
+        figures, _ = post.wakeup(self.dropped(11, 34, code_after_drop=self.mid + 4), runs=ONE_RUN)
+        self.assertEqual(figures["error_lsb"], 4)
+
+    def test_held_run_worst_in_both_orders(self):
+        for supply_from, held_from in ((11, 13), (13, 11)):
+            folder = Path(tempfile.mkdtemp())
+            for name, valid_from, step_at in (("supply", supply_from, 62e-9), ("held", held_from, 92e-9)):
+                run = self.folder(valid_from=valid_from)
+                vcmi_file(run, step_at=step_at)
+                run.rename(folder / name)
+            figures, notes = post.wakeup(folder)
+            self.assertEqual(figures["cycles"], 13)
+            self.assertEqual(figures["cycles_supply1"], supply_from)
+            self.assertEqual(figures["cycles_held1"], held_from)
+            self.assertEqual(figures["bias_cycles"], 7)
+            self.assertEqual(notes, [])
+
+    def test_missing_held_run_fails(self):
+        folder = Path(tempfile.mkdtemp())
+        run = self.folder()
+        vcmi_file(run, step_at=62e-9)
+        run.rename(folder / "supply")
         with self.assertRaises(ValueError):
             post.wakeup(folder)
