@@ -102,7 +102,7 @@ sim: all
 # ------------------------------------------------------------------------------
 
 RUNS := doc/runs
-.PHONY: record-stage-gain record-settle record-threshold record-comparator record-ramp-time record-solver record-solver-ramp record-step trim
+.PHONY: record-stage-gain record-settle record-stress record-threshold record-comparator record-ramp-time record-solver record-solver-ramp record-step trim
 
 record-stage-gain: all
 	@mkdir -p $(RUNS)
@@ -111,6 +111,14 @@ record-stage-gain: all
 record-settle: all
 	@mkdir -p $(RUNS)
 	$(MAKE) -s sim DECK=benches/blocks/sample_switch_settle.sp CORNER=ss_cold 2>&1 | tee $(RUNS)/sample_switch_settle_ss_cold.txt
+
+# Largest gate-source, gate-drain and gate-bulk voltage of every MOS over the
+# twelve cycles after start-up at ff_hot, the highest supply.
+record-stress: all
+	@mkdir -p $(RUNS)
+	set -o pipefail; { $(MAKE) -s sim DECK=benches/stress.sp CORNER=ff_hot; \
+	  $(BUILD)/venv/bin/python -m ammonite.stress $(ROOT)/$(BUILD)/run/stress-ff_hot --from 80n --stop 200n; \
+	} 2>&1 | tee $(RUNS)/stress_ff_hot.txt
 
 record-threshold: all
 	@mkdir -p $(RUNS)

@@ -206,23 +206,25 @@ def row(stress, name, peak):
 def report(stresses, limit, peak, start, stop, points):
     heading = (f"{'instance':<44} {'type':<5} {'gs':>6}  {'gd':>6}  {'gb':>6}  {'worst':>6}  {'pair':<4}"
                f" {'at_ns':>8} {'peak_mv':>8}")
+    bar = max(limit, peak)
     above = [stress for stress in stresses if stress.worst[1] > limit]
     beyond = [stress for stress in stresses if stress.worst[1] > peak]
+    overstressed = [stress for stress in stresses if stress.worst[1] > bar]
     lines = [
         f"Oxide voltages of {len(stresses)} MOS from {1e9 * start:.1f} ns to {1e9 * stop:.1f} ns,"
         f" {points} time points.",
         "Each figure is the largest magnitude in V, worst is the largest of the three,",
         f"and peak_mv is worst less the supply's own peak of {peak:.4f} V.",
         "",
-        f"Above {limit:.2f} V across the oxide, by block",
+        f"Above {limit:.2f} V and beyond the supply's own peak across the oxide, by block",
     ]
     blocks = {}
-    for stress in above:
+    for stress in overstressed:
         blocks.setdefault(stress.device.block, []).append(stress)
     for block, members in blocks.items():
         lines += ["", block, heading]
         lines += [row(stress, stress.device.local, peak) for stress in members]
-    if not above:
+    if not overstressed:
         lines.append("none")
     lines += ["", "Every MOS, worst first", heading]
     lines += [row(stress, stress.device.instance, peak) for stress in stresses]
@@ -232,6 +234,7 @@ def report(stresses, limit, peak, start, stop, points):
         f"above_limit = {len(above)}",
         f"supply_peak_v = {peak:.4f}",
         f"above_supply_peak = {len(beyond)}",
+        f"overstressed = {len(overstressed)}",
         f"worst_oxide_v = {stresses[0].worst[1]:.4f}",
     ]
     return "\n".join(lines)

@@ -157,6 +157,7 @@ class KnownAnswerTest(unittest.TestCase):
         self.assertIn("worst_oxide_v = 1.7000", text)
         self.assertIn("supply_peak_v = 1.4500", text)
         self.assertIn("above_supply_peak = 4", text)
+        self.assertIn("overstressed = 4", text)
         self.assertIn(" 250.0\n", text)
         above = text.split("Every MOS")[0]
         self.assertIn("xa.xs\n", above)
@@ -170,6 +171,26 @@ class KnownAnswerTest(unittest.TestCase):
             stress.main([str(self.folder), "--from", "40n"])
         self.assertIn("supply_peak_v = 1.4500", output.getvalue())
         self.assertIn("above_supply_peak = 2", output.getvalue())
+
+    def test_supply_peak_sets_the_list(self):
+        # after 40 ns two devices reach 1.4 V, above the limit but under the
+        # supply's own 1.45 V, and two reach 1.5 and 1.7 V
+        output = io.StringIO()
+        with redirect_stdout(output):
+            stress.main([str(self.folder), "--from", "40n"])
+        text = output.getvalue()
+        self.assertIn("above_limit = 4", text)
+        self.assertIn("overstressed = 2", text)
+        listed = text.split("Every MOS")[0]
+        self.assertIn("\nxmn2 ", listed)
+        self.assertIn("\nxmp2 ", listed)
+        self.assertNotIn("\nxmn1 ", listed)
+        self.assertNotIn("\nxmp1 ", listed)
+        output = io.StringIO()
+        with redirect_stdout(output):
+            stress.main([str(self.folder), "--from", "40n", "--limit", "1.6"])
+        self.assertIn("overstressed = 1", output.getvalue())
+        self.assertNotIn("\nxmp2 ", output.getvalue().split("Every MOS")[0])
 
 
 # ------------------------------------------------------------------------------

@@ -172,6 +172,7 @@ C {lab_pin.sym} 1420 520 0 0 {name=l110 lab=p2_low}
 C {lab_pin.sym} 1460 550 0 1 {name=l111 lab=VSSA}
 C {lab_pin.sym} 1460 520 0 1 {name=l112 lab=VSSA}
 T {reference switches} -100 640 0 0 0.3 0.3 {}
+T {U3 and U4 hold no decision, so they connect at the flip, 0.6 ns before DL, and the reference pins recover from their charge before the freeze.} 1860 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 760 0 0 {name=MSBP1H l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 790 0 1 {name=l113 lab=BP1}
 C {lab_pin.sym} -20 760 0 0 {name=l114 lab=p1_high_b}
@@ -216,22 +217,22 @@ C {lab_pin.sym} 1700 790 0 1 {name=l143 lab=VREFN}
 C {lab_pin.sym} 1700 760 0 1 {name=l144 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 760 0 0 {name=MSBP3H l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 790 0 1 {name=l145 lab=BP3}
-C {lab_pin.sym} 1900 760 0 0 {name=l146 lab=connect_b}
+C {lab_pin.sym} 1900 760 0 0 {name=l146 lab=flip_b}
 C {lab_pin.sym} 1940 730 0 1 {name=l147 lab=VREFP}
 C {lab_pin.sym} 1940 760 0 1 {name=l148 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 760 0 0 {name=MSBN3H l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 790 0 1 {name=l149 lab=BN3}
-C {lab_pin.sym} 2140 760 0 0 {name=l150 lab=connect_b}
+C {lab_pin.sym} 2140 760 0 0 {name=l150 lab=flip_b}
 C {lab_pin.sym} 2180 730 0 1 {name=l151 lab=VREFP}
 C {lab_pin.sym} 2180 760 0 1 {name=l152 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 760 0 0 {name=MSBP4L l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 730 0 1 {name=l153 lab=BP4}
-C {lab_pin.sym} 2380 760 0 0 {name=l154 lab=connect}
+C {lab_pin.sym} 2380 760 0 0 {name=l154 lab=FLIP}
 C {lab_pin.sym} 2420 790 0 1 {name=l155 lab=VREFN}
 C {lab_pin.sym} 2420 760 0 1 {name=l156 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 760 0 0 {name=MSBN4L l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2660 730 0 1 {name=l157 lab=BN4}
-C {lab_pin.sym} 2620 760 0 0 {name=l158 lab=connect}
+C {lab_pin.sym} 2620 760 0 0 {name=l158 lab=FLIP}
 C {lab_pin.sym} 2660 790 0 1 {name=l159 lab=VREFN}
 C {lab_pin.sym} 2660 760 0 1 {name=l160 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 0 960 0 0 {name=CWBP1 model=cparasitic C=2f spiceprefix=X}

@@ -56,7 +56,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 600 720 0 0 {name=MB2 l=0.13u w=1u ng=1 m=1 model
 C {lab_pin.sym} 620 690 2 0 {name=l23 lab=BASE}
 C {lab_pin.sym} 580 720 0 0 {name=l24 lab=GATE}
 C {lab_pin.sym} 620 750 2 0 {name=l25 lab=VIN}
-C {lab_pin.sym} 620 720 2 0 {name=l26 lab=VSSA}
+C {lab_pin.sym} 620 720 2 0 {name=l26 lab=BASE}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 720 0 0 {name=MB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 750 2 0 {name=l27 lab=BOOT}
 C {lab_pin.sym} 880 720 0 0 {name=l28 lab=GATE}
@@ -100,46 +100,61 @@ C {lab_pin.sym} 580 980 0 0 {name=l122 lab=TRK}
 C {lab_pin.sym} 620 950 2 0 {name=l123 lab=VDDA}
 C {lab_pin.sym} 620 980 2 0 {name=l124 lab=VDDA}
 T {one 4 um gate to charge in the hold} 540 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 980 0 0 {name=MB10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 980 0 0 {name=MB10 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 950 2 0 {name=l125 lab=PARK}
-C {lab_pin.sym} 880 980 0 0 {name=l126 lab=GATE}
+C {lab_pin.sym} 880 980 0 0 {name=l126 lab=TRK}
 C {lab_pin.sym} 920 1010 2 0 {name=l127 lab=TRKB}
 C {lab_pin.sym} 920 980 2 0 {name=l128 lab=VSSA}
-T {source on TRKB, so no fight at the end} 840 1030 0 0 0.2 0.2 {}
+T {long, so that PARK falls only after GATE has risen} 840 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 980 0 0 {name=MB11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 950 2 0 {name=l320 lab=BASE}
+C {lab_pin.sym} 1180 980 0 0 {name=l321 lab=TRK}
+C {lab_pin.sym} 1220 1010 2 0 {name=l322 lab=VIN}
+C {lab_pin.sym} 1220 980 2 0 {name=l323 lab=VSSA}
+T {BASE to VIN in the track before GATE is up, so that the well is never left floating} 1140 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 980 0 0 {name=MB12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1010 2 0 {name=l324 lab=BASE}
+C {lab_pin.sym} 1480 980 0 0 {name=l325 lab=TRKB}
+C {lab_pin.sym} 1520 950 2 0 {name=l326 lab=VIN}
+C {lab_pin.sym} 1520 980 2 0 {name=l327 lab=VDDA}
 T {bottom-plate transmission gates} 0 1080 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1180 0 0 {name=MS1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1150 2 0 {name=l53 lab=B1}
 C {lab_pin.sym} -20 1180 0 0 {name=l54 lab=GATE}
 C {lab_pin.sym} 20 1210 2 0 {name=l55 lab=VIN}
-C {lab_pin.sym} 20 1180 2 0 {name=l56 lab=VSSA}
+C {lab_pin.sym} 20 1180 2 0 {name=l56 lab=BASE}
 T {60 ps with 25 fF at ss_cold} -60 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1180 0 0 {name=MS2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1150 2 0 {name=l57 lab=B2}
 C {lab_pin.sym} 280 1180 0 0 {name=l58 lab=GATE}
 C {lab_pin.sym} 320 1210 2 0 {name=l59 lab=VIN}
-C {lab_pin.sym} 320 1180 2 0 {name=l60 lab=VSSA}
+C {lab_pin.sym} 320 1180 2 0 {name=l60 lab=BASE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1180 0 0 {name=MS3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1150 2 0 {name=l61 lab=B3}
 C {lab_pin.sym} 580 1180 0 0 {name=l62 lab=GATE}
 C {lab_pin.sym} 620 1210 2 0 {name=l63 lab=VIN}
-C {lab_pin.sym} 620 1180 2 0 {name=l64 lab=VSSA}
+C {lab_pin.sym} 620 1180 2 0 {name=l64 lab=BASE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1180 0 0 {name=MS4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1150 2 0 {name=l65 lab=B4}
 C {lab_pin.sym} 880 1180 0 0 {name=l66 lab=GATE}
 C {lab_pin.sym} 920 1210 2 0 {name=l67 lab=VIN}
-C {lab_pin.sym} 920 1180 2 0 {name=l68 lab=VSSA}
+C {lab_pin.sym} 920 1180 2 0 {name=l68 lab=BASE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1180 0 0 {name=MS5 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1150 2 0 {name=l69 lab=BF}
 C {lab_pin.sym} 1180 1180 0 0 {name=l70 lab=GATE}
 C {lab_pin.sym} 1220 1210 2 0 {name=l71 lab=VIN}
-C {lab_pin.sym} 1220 1180 2 0 {name=l72 lab=VSSA}
+C {lab_pin.sym} 1220 1180 2 0 {name=l72 lab=BASE}
 T {4x the unit for 100 fF} 1140 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1180 0 0 {name=MS6 l=0.13u w=5.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1150 2 0 {name=l73 lab=BK}
 C {lab_pin.sym} 1480 1180 0 0 {name=l74 lab=GATE}
 C {lab_pin.sym} 1520 1210 2 0 {name=l75 lab=VIN}
-C {lab_pin.sym} 1520 1180 2 0 {name=l76 lab=VSSA}
+C {lab_pin.sym} 1520 1180 2 0 {name=l76 lab=BASE}
 T {120 fF of flash inputs} 1440 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 1180 0 0 {name=CW5 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2100 1150 2 0 {name=l310 lab=BASE}
+C {lab_pin.sym} 2100 1210 2 0 {name=l311 lab=VDDA}
+T {The switches and MB2 sit in an isolated p-well on BASE, so that their gates stay within VDDA of the bulk. CW5 estimates the well junction to its isolation at VDDA (24 um2), because the kit isolbox model stops the operating point of the whole ADC at ss_cold.} 2040 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1460 0 0 {name=MSP1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1430 2 0 {name=l200 lab=B1}
 C {lab_pin.sym} -20 1460 0 0 {name=l201 lab=TRKB}

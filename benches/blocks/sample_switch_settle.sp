@@ -8,7 +8,7 @@ sample_switch settle
 .include $ROOT/build/netlist/sample_switch.spice
 .param vdd=1.2
 .param vcm=0.5
-.option method=trap
+.option method=trap rshunt=1e12
 
 * supplies
 vsup supply 0 {vdd}
