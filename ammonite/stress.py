@@ -78,8 +78,11 @@ def read_listing(path):
             model_at = (named[0] if named else len(words)) - 1
             if model_at < 1:
                 raise ValueError(f"{path}:{line_number}: device {card} without nodes and a model")
-            kind = MOS_MODEL.search(words[model_at].rsplit(":", 1)[-1])
+            model = words[model_at].rsplit(":", 1)[-1]
+            kind = MOS_MODEL.search(model)
             if not kind:
+                if "psp" in model.lower():
+                    raise ValueError(f"{path}:{line_number}: PSP card {card} is neither nmos nor pmos")
                 continue
             if model_at != 4:
                 raise ValueError(f"{path}:{line_number}: MOS {card} with {model_at} nodes")

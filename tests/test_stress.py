@@ -255,6 +255,12 @@ class BadInputTest(unittest.TestCase):
         with self.assertRaisesRegex(ValueError, "with 2 nodes"):
             measured(folder)
 
+    def test_unknown_psp_card(self):
+        listing = LISTING + f"   229 : n.xa.xs.xmv1.nsg13_hv_var xa.xs.d1 xa.xs.g1 xa.xs.s1 0 xa.xs.xmv1:sg13g2_var_psp {PARAMETERS}\n"
+        folder = run_folder(self.directory.name, listing=listing)
+        with self.assertRaisesRegex(ValueError, "neither nmos nor pmos"):
+            measured(folder)
+
     def test_missing_supply(self):
         folder = run_folder(self.directory.name)
         with self.assertRaisesRegex(ValueError, "supply node vddx"):

@@ -31,22 +31,12 @@ C {lab_pin.sym} 20 -150 0 1 {name=l1 lab=connect_b}
 C {lab_pin.sym} -20 -180 0 0 {name=l2 lab=DL}
 C {lab_pin.sym} 20 -210 0 1 {name=l3 lab=VDDA}
 C {lab_pin.sym} 20 -180 0 1 {name=l4 lab=VDDA}
-T {drives the U3 PMOS gates directly} 45 -230 0 0 0.2 0.2 {}
+T {drives the decision NOR gates} 45 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=MNCONB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=l5 lab=connect_b}
 C {lab_pin.sym} -20 -60 0 0 {name=l6 lab=DL}
 C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=VSSA}
 C {lab_pin.sym} 20 -60 0 1 {name=l8 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -180 0 0 {name=MPCON l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 -150 0 1 {name=l9 lab=connect}
-C {lab_pin.sym} 220 -180 0 0 {name=l10 lab=connect_b}
-C {lab_pin.sym} 260 -210 0 1 {name=l11 lab=VDDA}
-C {lab_pin.sym} 260 -180 0 1 {name=l12 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -60 0 0 {name=MNCON l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 -90 0 1 {name=l13 lab=connect}
-C {lab_pin.sym} 220 -60 0 0 {name=l14 lab=connect_b}
-C {lab_pin.sym} 260 -30 0 1 {name=l15 lab=VSSA}
-C {lab_pin.sym} 260 -60 0 1 {name=l16 lab=VSSA}
 T {switch drivers} -100 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 140 0 0 {name=MPAN2H l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l17 lab=n2_high_b}
