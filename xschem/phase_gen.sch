@@ -39,13 +39,13 @@ C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=CW2 model=cparasitic C=3f spicepre
 C {lab_pin.sym} 900 570 2 0 {name=l11 lab=CLKB}
 C {lab_pin.sym} 900 630 2 0 {name=l12 lab=VSSA}
 T {enable register} 0 700 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MRN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MRN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 2 0 {name=l13 lab=MASTER}
 C {lab_pin.sym} -20 800 0 0 {name=l14 lab=CLKB}
 C {lab_pin.sym} 20 830 2 0 {name=l15 lab=EN}
 C {lab_pin.sym} 20 800 2 0 {name=l16 lab=VSSA}
-T {master open while CLK is low} -60 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=MRP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {master open while CLK is low, 0.3 um against clock feedthrough} -60 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=MRP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 830 2 0 {name=l17 lab=MASTER}
 C {lab_pin.sym} 280 800 0 0 {name=l18 lab=CLK}
 C {lab_pin.sym} 320 770 2 0 {name=l19 lab=EN}
@@ -129,14 +129,15 @@ C {lab_pin.sym} 920 1260 2 0 {name=l76 lab=VSSA}
 T {three in series} 840 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1260 0 0 {name=MON2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1230 2 0 {name=l77 lab=ODD_X}
-C {lab_pin.sym} 1180 1260 0 0 {name=l78 lab=MASTER}
+C {lab_pin.sym} 1180 1260 0 0 {name=l78 lab=P2Y}
 C {lab_pin.sym} 1220 1290 2 0 {name=l79 lab=ODD_Y}
 C {lab_pin.sym} 1220 1260 2 0 {name=l80 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1260 0 0 {name=MON3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1230 2 0 {name=l81 lab=ODD_Y}
-C {lab_pin.sym} 1480 1260 0 0 {name=l82 lab=P2Y}
+C {lab_pin.sym} 1480 1260 0 0 {name=l82 lab=MASTER}
 C {lab_pin.sym} 1520 1290 2 0 {name=l83 lab=VSSA}
 C {lab_pin.sym} 1520 1260 2 0 {name=l84 lab=VSSA}
+T {MASTER at the foot: a stack node rising under it kicked MASTER 0.27 V past VDDA} 1440 1310 0 0 0.2 0.2 {}
 T {waits for the late copy of the other phase} 1440 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 1260 0 0 {name=CWODD model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1800 1230 2 0 {name=l85 lab=ODDB}
