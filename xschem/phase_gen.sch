@@ -137,7 +137,7 @@ C {lab_pin.sym} 1520 1230 2 0 {name=l81 lab=ODD_Y}
 C {lab_pin.sym} 1480 1260 0 0 {name=l82 lab=MASTER}
 C {lab_pin.sym} 1520 1290 2 0 {name=l83 lab=VSSA}
 C {lab_pin.sym} 1520 1260 2 0 {name=l84 lab=VSSA}
-T {MASTER at the foot: a stack node rising under it kicked MASTER 0.27 V past VDDA} 1440 1310 0 0 0.2 0.2 {}
+T {MASTER at the foot: a stack node rising under it kicked MASTER 0.27 V past VDDA} 1440 1340 0 0 0.2 0.2 {}
 T {waits for the late copy of the other phase} 1440 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 1260 0 0 {name=CWODD model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1800 1230 2 0 {name=l85 lab=ODDB}
