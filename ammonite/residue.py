@@ -87,6 +87,21 @@ def fit(residues, vref=VREF):
     return tuple(float(value) for value in solution)
 
 
+def fit_decided(inputs, decisions, residues, vref=VREF):
+    """(a, b, offset) of residue = a x - b d vref + offset, least squares over the decisions taken."""
+    inputs, residues = np.asarray(inputs, dtype=float), np.asarray(residues, dtype=float)
+    decisions = np.asarray(decisions)
+    if not inputs.size == decisions.size == residues.size:
+        raise ValueError("inputs, decisions and residues differ in length")
+    if np.any(~np.isin(decisions, (-1, 0, 1))):
+        raise ValueError("a decision is not -1, 0 or +1")
+    rows = np.column_stack([inputs, -decisions * vref, np.ones(inputs.size)])
+    if inputs.size < 3 or np.linalg.matrix_rank(rows) < 3:
+        raise ValueError("the inputs and decisions do not span the input and the DAC term")
+    solution, *_ = np.linalg.lstsq(rows, residues, rcond=None)
+    return tuple(float(value) for value in solution)
+
+
 def freeze_time(times, values, start, stop, tolerance=1e-3):
     """Time after start from which the waveform stays within tolerance of its value at stop."""
     times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)

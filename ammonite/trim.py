@@ -24,7 +24,8 @@ DECK = """* trim search, stage {stage}, codes {codes}
 .include {netlist}
 .include {root}/spice/adc_core.spice
 
-vsupply vsupply 0 {{vdd}}
+* power-up from zero, as in the ramp bench; an operating point failed here
+vsupply vsupply 0 pwl(0 0 10n {{vdd}})
 rsupply vsupply supply_mid 1
 lsupply supply_mid VDDA 1n
 vref_p vref_p_source 0 1.0
@@ -47,10 +48,10 @@ xcore VINP VINN VREFP VREFN CLK EN
 ahold [xcore.p1e xcore.p2e] [p1_edge p2_edge] hold_in
 .model hold_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 
-* the benches' solver settings
-.option method=trap rshunt=1e12 klu
+* the ramp bench's solver settings
+.option method=trap rshunt=1e12 klu abstol=1e-10
 .save v(xcore.r{stage}p) v(xcore.r{stage}n)
-.tran 100p {stop}n 0 35p
+.tran 100p {stop}n 0 35p uic
 
 .control
 set xtrtol=7
@@ -87,7 +88,7 @@ def held_common(folder, stage, cycles):
 
 def simulate(folder, stage, codes, cycles=3):
     folder.mkdir(parents=True, exist_ok=True)
-    stop = 10 * (6 + stage // 2 + cycles)
+    stop = 10 * (8 + stage // 2 + cycles)
     deck = DECK.format(stage=stage, codes=codes, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                        root=ROOT, ties=ties(codes), stop=stop)
     (folder / "deck.sp").write_text(deck)
@@ -98,11 +99,12 @@ def simulate(folder, stage, codes, cycles=3):
     return held_common(folder, stage, cycles)
 
 
-def search(work, workers=3):
+def search(work, workers=2):
     """Codes of stages 1 to 4 in turn, each behind its trimmed predecessors.
 
     The held common mode falls as the code rises, so a coarse round of three codes brackets the
-    target and a fine round tries the codes inside the bracket; the runs of a round go in parallel."""
+    target and a fine round tries every code inside the bracket; the runs of a round go two at a
+    time, beside the other workers' simulations."""
     codes = [1 << (BITS - 1)] * STAGES
     tried = {}
     top = (1 << BITS) - 1
@@ -125,8 +127,7 @@ def search(work, workers=3):
         low = max(above) if above else 0
         high = min(below) if below else top
         run([code for code in (low, high) if code not in results])
-        run(list(range(low + 1, high))[:workers] if high - low <= workers + 1 else
-            [low + (high - low) * step // (workers + 1) for step in range(1, workers + 1)])
+        run(list(range(low + 1, high)))
         codes[stage - 1] = min(sorted(results), key=lambda code: abs(results[code] - TARGET))
         tried[stage] = results
     return codes, tried
