@@ -102,11 +102,29 @@ sim: all
 # ------------------------------------------------------------------------------
 
 RUNS := doc/runs
-.PHONY: record-crossed record-stage-gain record-settle record-stress record-threshold record-comparator record-ramp-time record-solver record-solver-ramp record-step trim
+.PHONY: record-crossed record-stage-gain record-stages record-settle record-stress record-threshold record-comparator record-ramp-time record-solver record-solver-ramp record-step trim
 
 record-stage-gain: all
 	@mkdir -p $(RUNS)
 	signoff sim signoff/adc.toml stage_gain --corner tt,ss_cold,ff_hot 2>&1 | tee $(RUNS)/stage_gain_corners.txt
+
+# Stages 1 to 4 of the whole core, each behind its predecessor, at tt and
+# ss_cold, and again with the input common mode 0.1 V lower, which moves the
+# common mode that stage 2 samples (ammonite/stages.py).
+STAGES_RUN := $(BUILD)/stages
+record-stages: all
+	@mkdir -p $(RUNS) $(STAGES_RUN)
+	grep -qx '.param stage1_shift=0' benches/stages.sp
+	sed -e 's/^\.param stage1_shift=0$$/.param stage1_shift=-0.1/' benches/stages.sp > $(STAGES_RUN)/stages_shifted.sp
+	for corner in tt ss_cold; do \
+	  $(MAKE) -s sim DECK=benches/stages.sp CORNER=$$corner > $(STAGES_RUN)/stages-$$corner.log 2>&1 & \
+	  $(MAKE) -s sim DECK=$(STAGES_RUN)/stages_shifted.sp CORNER=$$corner > $(STAGES_RUN)/stages_shifted-$$corner.log 2>&1 & \
+	  wait; \
+	done
+	set -o pipefail; { for corner in tt ss_cold; do \
+	    echo "== $$corner"; grep -h '^ngspice CPU' $(STAGES_RUN)/stages-$$corner.log $(STAGES_RUN)/stages_shifted-$$corner.log; \
+	    $(BUILD)/venv/bin/python -m ammonite.stages --dir $(BUILD)/run/stages-$$corner --shifted $(BUILD)/run/stages_shifted-$$corner || exit 1; \
+	  done; } 2>&1 | tee $(RUNS)/stages.txt
 
 record-settle: all
 	@mkdir -p $(RUNS)
