@@ -102,7 +102,7 @@ sim: all
 # ------------------------------------------------------------------------------
 
 RUNS := doc/runs
-.PHONY: record-stage-gain record-settle record-threshold record-comparator record-ramp-time record-solver record-solver-ramp record-step trim
+.PHONY: record-stage-gain record-settle record-threshold record-comparator record-deadline record-ramp-time record-solver record-solver-ramp record-step trim
 
 record-stage-gain: all
 	@mkdir -p $(RUNS)
@@ -126,6 +126,21 @@ record-comparator: all
 	    $(MAKE) -s sim DECK=benches/blocks/strongarm_threshold.sp CORNER=$$corner | grep '^ngspice CPU' || exit 1; \
 	    grep -E '$(COMPARATOR_FIGURES)' $(BUILD)/run/strongarm_threshold-$$corner/run.log; \
 	  done; } 2>&1 | tee $(RUNS)/comparator_threshold.txt
+
+# Deadline latch behind the real phase_gen at the locked corners and the
+# crossings, two runs at a time, then the time constant and window of each.
+DEADLINE_CORNERS := tt ss_cold ff_hot ss_fast_cold ff_slow_hot ss_cold_bcs ff_hot_wcs
+DEADLINE_RUN     := $(BUILD)/run/strongarm_deadline
+record-deadline: all
+	@mkdir -p $(RUNS)
+	printf '%s\n' $(DEADLINE_CORNERS) | xargs -P 2 -I CORNER \
+	  $(MAKE) -s sim DECK=benches/blocks/strongarm_deadline.sp CORNER=CORNER > /dev/null 2>&1 || true
+	set -o pipefail; { status=0; for corner in $(DEADLINE_CORNERS); do \
+	    echo "== $$corner"; \
+	    echo "ngspice CPU time, user and system: $$(tail -1 $(DEADLINE_RUN)-$$corner/cpu.txt)"; \
+	    grep -E '^search_threshold|Timestep too small|^Error' $(DEADLINE_RUN)-$$corner/run.log; \
+	    $(BUILD)/venv/bin/python -m ammonite.deadline $(DEADLINE_RUN)-$$corner --cycles 20 || status=1; \
+	  done; exit $$status; } 2>&1 | tee $(RUNS)/deadline.txt
 
 # The ramp at ss_cold alone, one thread, with the CPU time of its ngspice run
 # and the ramp's own figures; the ramp's minutes in signoff/adc.toml are at

@@ -216,79 +216,82 @@ C {lab_pin.sym} 500 1130 0 1 {name=l133 lab=tail}
 C {lab_pin.sym} 460 1160 0 0 {name=l134 lab=strobe}
 C {lab_pin.sym} 500 1190 0 1 {name=l135 lab=VSSA}
 C {lab_pin.sym} 500 1160 0 1 {name=l136 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1380 0 0 {name=MXNP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1380 0 0 {name=MXNP l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS only: regenerates at the 0.85 V balance, 1.1 um against the loads} 45 1330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1350 0 1 {name=l137 lab=out_p}
 C {lab_pin.sym} -20 1380 0 0 {name=l138 lab=out_n}
 C {lab_pin.sym} 20 1410 0 1 {name=l139 lab=drain_p}
 C {lab_pin.sym} 20 1380 0 1 {name=l140 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1380 0 0 {name=MXNN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1380 0 0 {name=MXNN l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 1350 0 1 {name=l141 lab=out_n}
 C {lab_pin.sym} 220 1380 0 0 {name=l142 lab=out_p}
 C {lab_pin.sym} 260 1410 0 1 {name=l143 lab=drain_n}
 C {lab_pin.sym} 260 1380 0 1 {name=l144 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1380 0 0 {name=MXPP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 1410 0 1 {name=l145 lab=out_p}
-C {lab_pin.sym} 460 1380 0 0 {name=l146 lab=out_n}
-C {lab_pin.sym} 500 1350 0 1 {name=l147 lab=VDDA}
-C {lab_pin.sym} 500 1380 0 1 {name=l148 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1380 0 0 {name=MXPN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 1410 0 1 {name=l149 lab=out_n}
-C {lab_pin.sym} 700 1380 0 0 {name=l150 lab=out_p}
-C {lab_pin.sym} 740 1350 0 1 {name=l151 lab=VDDA}
-C {lab_pin.sym} 740 1380 0 1 {name=l152 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1380 0 0 {name=MROP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1410 0 1 {name=l153 lab=out_p}
-C {lab_pin.sym} 940 1380 0 0 {name=l154 lab=strobe}
-C {lab_pin.sym} 980 1350 0 1 {name=l155 lab=VDDA}
-C {lab_pin.sym} 980 1380 0 1 {name=l156 lab=VDDA}
+C {lab_pin.sym} 980 1410 0 1 {name=l145 lab=out_p}
+C {lab_pin.sym} 940 1380 0 0 {name=l146 lab=strobe}
+C {lab_pin.sym} 980 1350 0 1 {name=l147 lab=VDDA}
+C {lab_pin.sym} 980 1380 0 1 {name=l148 lab=VDDA}
 T {drain nodes reset through the cross pair} 1005 1330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1380 0 0 {name=MRON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1410 0 1 {name=l157 lab=out_n}
-C {lab_pin.sym} 1180 1380 0 0 {name=l158 lab=strobe}
-C {lab_pin.sym} 1220 1350 0 1 {name=l159 lab=VDDA}
-C {lab_pin.sym} 1220 1380 0 1 {name=l160 lab=VDDA}
+C {lab_pin.sym} 1220 1410 0 1 {name=l149 lab=out_n}
+C {lab_pin.sym} 1180 1380 0 0 {name=l150 lab=strobe}
+C {lab_pin.sym} 1220 1350 0 1 {name=l151 lab=VDDA}
+C {lab_pin.sym} 1220 1380 0 1 {name=l152 lab=VDDA}
 C {sg13g2_pr/cap_cpara.sym} 1440 1380 0 0 {name=CWOP model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1440 1350 0 1 {name=l161 lab=out_p}
-C {lab_pin.sym} 1440 1410 0 1 {name=l162 lab=VSSA}
+C {lab_pin.sym} 1440 1350 0 1 {name=l153 lab=out_p}
+C {lab_pin.sym} 1440 1410 0 1 {name=l154 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 1680 1380 0 0 {name=CWON model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1680 1350 0 1 {name=l163 lab=out_n}
-C {lab_pin.sym} 1680 1410 0 1 {name=l164 lab=VSSA}
+C {lab_pin.sym} 1680 1350 0 1 {name=l155 lab=out_n}
+C {lab_pin.sym} 1680 1410 0 1 {name=l156 lab=VSSA}
 T {deadline latch} -100 1460 0 0 0.3 0.3 {}
-T {pull-up cut at the deadline, later decisions ignored} 45 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1580 0 0 {name=MPDLUP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1610 0 1 {name=l165 lab=up_stack}
-C {lab_pin.sym} -20 1580 0 0 {name=l166 lab=DL}
-C {lab_pin.sym} 20 1550 0 1 {name=l167 lab=VDDA}
-C {lab_pin.sym} 20 1580 0 1 {name=l168 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MPUP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1730 0 1 {name=l169 lab=QUP}
-C {lab_pin.sym} -20 1700 0 0 {name=l170 lab=out_n}
-C {lab_pin.sym} 20 1670 0 1 {name=l171 lab=up_stack}
-C {lab_pin.sym} 20 1700 0 1 {name=l172 lab=VDDA}
-T {stacked pull-up: 0.5 V trip ignores the common fall} 45 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MNUP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 1 {name=l173 lab=QUP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1580 0 0 {name=MDLP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1550 0 1 {name=l157 lab=drain_p}
+C {lab_pin.sym} -20 1580 0 0 {name=l158 lab=DL}
+C {lab_pin.sym} 20 1610 0 1 {name=l159 lab=VSSA}
+C {lab_pin.sym} 20 1580 0 1 {name=l160 lab=VSSA}
+T {grounds the cross pair's sources at DL} 45 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1580 0 0 {name=MDLN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 1550 0 1 {name=l161 lab=drain_n}
+C {lab_pin.sym} 220 1580 0 0 {name=l162 lab=DL}
+C {lab_pin.sym} 260 1610 0 1 {name=l163 lab=VSSA}
+C {lab_pin.sym} 260 1580 0 1 {name=l164 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1580 0 0 {name=MLOADP l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1550 0 1 {name=l165 lab=VDDA}
+C {lab_pin.sym} 460 1580 0 0 {name=l166 lab=QDN}
+C {lab_pin.sym} 500 1610 0 1 {name=l167 lab=out_p}
+C {lab_pin.sym} 500 1580 0 1 {name=l168 lab=VDDA}
+T {holds the balance near 0.85 V, off once the side falls} 525 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1580 0 0 {name=MLOADN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1550 0 1 {name=l169 lab=VDDA}
+C {lab_pin.sym} 700 1580 0 0 {name=l170 lab=QUP}
+C {lab_pin.sym} 740 1610 0 1 {name=l171 lab=out_n}
+C {lab_pin.sym} 740 1580 0 1 {name=l172 lab=VDDA}
+T {outputs} -100 1700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MPUP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 1 {name=l173 lab=VDDA}
 C {lab_pin.sym} -20 1820 0 0 {name=l174 lab=out_n}
-C {lab_pin.sym} 20 1850 0 1 {name=l175 lab=VSSA}
-C {lab_pin.sym} 20 1820 0 1 {name=l176 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1580 0 0 {name=MPDLDN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 1610 0 1 {name=l177 lab=down_stack}
-C {lab_pin.sym} 460 1580 0 0 {name=l178 lab=DL}
-C {lab_pin.sym} 500 1550 0 1 {name=l179 lab=VDDA}
-C {lab_pin.sym} 500 1580 0 1 {name=l180 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1700 0 0 {name=MPDN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 1730 0 1 {name=l181 lab=QDN}
-C {lab_pin.sym} 460 1700 0 0 {name=l182 lab=out_p}
-C {lab_pin.sym} 500 1670 0 1 {name=l183 lab=down_stack}
-C {lab_pin.sym} 500 1700 0 1 {name=l184 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1820 0 0 {name=MNDN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1790 0 1 {name=l185 lab=QDN}
-C {lab_pin.sym} 460 1820 0 0 {name=l186 lab=out_p}
-C {lab_pin.sym} 500 1850 0 1 {name=l187 lab=VSSA}
-C {lab_pin.sym} 500 1820 0 1 {name=l188 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 960 1640 0 0 {name=CWQUP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 960 1610 0 1 {name=l189 lab=QUP}
-C {lab_pin.sym} 960 1670 0 1 {name=l190 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1200 1640 0 0 {name=CWQDN model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1200 1610 0 1 {name=l191 lab=QDN}
-C {lab_pin.sym} 1200 1670 0 1 {name=l192 lab=VSSA}
+C {lab_pin.sym} 20 1850 0 1 {name=l175 lab=QUP}
+C {lab_pin.sym} 20 1820 0 1 {name=l176 lab=VDDA}
+T {trip below the undecided balance, which reads 0} 45 1770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1940 0 0 {name=MNUP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1910 0 1 {name=l177 lab=QUP}
+C {lab_pin.sym} -20 1940 0 0 {name=l178 lab=out_n}
+C {lab_pin.sym} 20 1970 0 1 {name=l179 lab=VSSA}
+C {lab_pin.sym} 20 1940 0 1 {name=l180 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1820 0 0 {name=MPDN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 1790 0 1 {name=l181 lab=VDDA}
+C {lab_pin.sym} 220 1820 0 0 {name=l182 lab=out_p}
+C {lab_pin.sym} 260 1850 0 1 {name=l183 lab=QDN}
+C {lab_pin.sym} 260 1820 0 1 {name=l184 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1940 0 0 {name=MNDN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 1910 0 1 {name=l185 lab=QDN}
+C {lab_pin.sym} 220 1940 0 0 {name=l186 lab=out_p}
+C {lab_pin.sym} 260 1970 0 1 {name=l187 lab=VSSA}
+C {lab_pin.sym} 260 1940 0 1 {name=l188 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 480 1880 0 0 {name=CWQUP model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 480 1850 0 1 {name=l189 lab=QUP}
+C {lab_pin.sym} 480 1910 0 1 {name=l190 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 720 1880 0 0 {name=CWQDN model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 720 1850 0 1 {name=l191 lab=QDN}
+C {lab_pin.sym} 720 1910 0 1 {name=l192 lab=VSSA}
