@@ -133,8 +133,8 @@ DEADLINE_CORNERS := tt ss_cold ff_hot ss_fast_cold ff_slow_hot ss_cold_bcs ff_ho
 DEADLINE_RUN     := $(BUILD)/run/strongarm_deadline
 record-deadline: all
 	@mkdir -p $(RUNS)
-	printf '%s\n' $(DEADLINE_CORNERS) | xargs -P 2 -I CORNER \
-	  $(MAKE) -s sim DECK=benches/blocks/strongarm_deadline.sp CORNER=CORNER > /dev/null 2>&1 || true
+	printf '%s\n' $(DEADLINE_CORNERS) | xargs -P 2 -I @ \
+	  $(MAKE) -s sim DECK=benches/blocks/strongarm_deadline.sp CORNER=@ > /dev/null 2>&1 || true
 	set -o pipefail; { status=0; for corner in $(DEADLINE_CORNERS); do \
 	    echo "== $$corner"; \
 	    echo "ngspice CPU time, user and system: $$(tail -1 $(DEADLINE_RUN)-$$corner/cpu.txt)"; \

@@ -39,6 +39,7 @@ class Fit:
     window: float
     rms: float
     points: int
+    after: int
     bracket: tuple
 
 
@@ -78,7 +79,7 @@ def settle_instant(time, winner, loser, supply, end):
 def decisions(nodes, line, start):
     """Input, deadline and settling instant of every cycle of one comparator from start on.
 
-    A sampling edge that the run ends after, before its deadline, is not a cycle.
+    A last sampling edge whose deadline has not fallen when the run ends is not a cycle.
     """
     missing = [f"{line}_{name}" for name in VECTORS if f"{line}_{name}" not in nodes]
     if "supply" not in nodes:
@@ -88,17 +89,17 @@ def decisions(nodes, line, start):
     time = nodes["time"]
     supply = nodes["supply"]
     half = supply / 2
-    samples = crossings(time, nodes[f"{line}_sample"], half, rising=False)
-    samples = samples[samples >= start]
+    edges = crossings(time, nodes[f"{line}_sample"], half, rising=False)
+    edges = edges[edges >= start]
     rises = crossings(time, nodes[f"{line}_deadline"], half, rising=True)
     falls = crossings(time, nodes[f"{line}_deadline"], half, rising=False)
-    if len(samples) and not np.any(rises > samples[-1]):
-        samples = samples[:-1]
-    if len(samples) < 2:
-        raise ValueError(f"{line}: {len(samples)} sampling edges after {start * 1e9:.1f} ns")
+    bounds = np.append(edges[1:], time[-1])
+    if len(edges) and not np.any(falls > edges[-1]):
+        edges, bounds = edges[:-1], bounds[:-1]
+    if len(edges) < 2:
+        raise ValueError(f"{line}: {len(edges)} sampling edges after {start * 1e9:.1f} ns")
     found = []
-    for index, sample in enumerate(samples):
-        following = samples[index + 1] if index + 1 < len(samples) else time[-1]
+    for sample, following in zip(edges, bounds):
         rise = rises[(rises > sample) & (rises < following)]
         if len(rise) != 1:
             raise ValueError(f"{line}: {len(rise)} deadline rises after the sample at {sample * 1e9:.3f} ns")
@@ -131,12 +132,15 @@ def intercepts_for(threshold, values, times, upward):
 
 
 def fit(found, after=AFTER_S, nearest=NEAREST_V, farthest=FARTHEST_V):
-    """Time constant, threshold and window from the decisions that settle after the deadline.
+    """Time constant, threshold and window from the decisions nearest the threshold.
 
-    The threshold is the middle of the last down and the first up input. Only
-    inputs from nearest to farthest from it are fitted: farther
-    ones start the latch from an imbalance too large for the logarithmic law,
-    and nearer ones are below what the simulator resolves from cycle to cycle.
+    The threshold is the middle of the last down and the first up input, which
+    may interleave by less than nearest, the cycle-to-cycle resolution. Only
+    inputs from nearest to farthest from it are fitted: farther ones start the
+    latch from an imbalance too large for the logarithmic law, and nearer ones
+    are below what the simulator resolves from cycle to cycle. Where some of
+    them settle before the deadline, the fit holds the slower regeneration
+    before it, and the window is an upper bound.
     """
     values = np.array([item.input for item in found])
     upward = np.array([item.up for item in found])
@@ -145,16 +149,17 @@ def fit(found, after=AFTER_S, nearest=NEAREST_V, farthest=FARTHEST_V):
     if upward.all() or not upward.any():
         raise ValueError("every decision went the same way, the sweep does not cross the threshold")
     low, high = values[~upward].max(), values[upward].min()
-    if low >= high:
+    if low - high > nearest:
         raise ValueError(f"decisions interleave: down at {low:.9g} V and up at {high:.9g} V")
     distance = np.abs(values - (low + high) / 2)
     inside = (distance >= nearest * 0.999) & (distance <= farthest * 1.001)
-    chosen = settled & (times > 0) & inside
+    chosen = settled & inside
     for side in (True, False):
         count = np.count_nonzero(chosen & (upward == side))
         if count < 3:
             raise ValueError(f"{count} {'up' if side else 'down'} decisions to fit, three needed")
     values, times, upward = values[chosen], times[chosen], upward[chosen]
+    late = int(np.count_nonzero(times > 0))
 
     threshold = float((low + high) / 2)
     (up_intercept, down_intercept, tau), error = intercepts_for(threshold, values, times, upward)
@@ -163,7 +168,7 @@ def fit(found, after=AFTER_S, nearest=NEAREST_V, farthest=FARTHEST_V):
     intercepts = {"up": float(up_intercept), "down": float(down_intercept)}
     window = sum(math.exp((value - after) / tau) for value in intercepts.values())
     rms = math.sqrt(error / len(values))
-    return Fit(float(tau), threshold, intercepts, window, rms, len(values), (float(low), float(high)))
+    return Fit(float(tau), threshold, intercepts, window, rms, len(values), late, (float(low), float(high)))
 
 
 # ------------------------------------------------------------------------------
@@ -181,6 +186,7 @@ def report(line, found, result, after=AFTER_S):
         f"{line}_window_uv = {result.window * 1e6:.4g}",
         f"{line}_threshold_mv = {result.threshold * 1e3:.6f}",
         f"{line}_fit_points = {result.points}",
+        f"{line}_fit_points_after_deadline = {result.after}",
         f"{line}_fit_rms_ps = {result.rms * 1e12:.2f}",
         f"{line}_cycles = {len(found)}",
         f"{line}_decided_before_deadline = {len(before)}",

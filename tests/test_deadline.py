@@ -157,10 +157,24 @@ class FitTest(unittest.TestCase):
         result = self.check(30e-12, 0.0, -60e-12, -60e-12, "odd")
         self.assertEqual(result.points, 8)
 
+    def test_a_fast_latch_is_fitted_across_the_deadline(self):
+        result = self.check(30e-12, 0.0, -300e-12, -320e-12, "odd")
+        self.assertEqual(result.points, 8)
+        self.assertEqual(result.after, 5)
+
     def test_swapped_outputs_fail(self):
         nodes = synthetic()
         nodes["odd_up_out"], nodes["odd_down_out"] = nodes["odd_down_out"], nodes["odd_up_out"]
         found = deadline.decisions(nodes, "odd", 8e-9)
+        with self.assertRaisesRegex(ValueError, "interleave"):
+            deadline.fit(found)
+
+    def test_interleaving_below_the_resolution_is_read_as_the_threshold(self):
+        found = deadline.decisions(synthetic(), "odd", 8e-9)
+        flipped = next(item for item in found if abs(item.input - 3.2e-6) < 1e-9)
+        flipped.up = False
+        self.assertAlmostEqual(deadline.fit(found).threshold, 2.2e-6, delta=1e-9)
+        flipped.input += 5e-6
         with self.assertRaisesRegex(ValueError, "interleave"):
             deadline.fit(found)
 
