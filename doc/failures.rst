@@ -479,3 +479,100 @@ Conversion logic and simulation
     missed deadlines too. Stiff 0.1 ohm references moved the odd tie by
     2.6 mV, the bump that the input pulls put on VREFN. None is in the
     design; comparator_ties stays on the pending list.
+
+Corners, power-down and oxide voltages
+======================================
+
+64. **Power-down never reached in the leakage bench.** EN fell at 150.0 ns,
+    on the last rising clock edge, so the EN register missed it, and the
+    clock then stopped low. ENR stayed high, P2, STB1, DL1 and AMP1 sat at
+    VDDA and vcmi_gen stayed biased, 31.8 uA at ff_hot. Any clock stopped
+    before EN falls left the macro so. EN low now clears the register at
+    once (MCM empties the master, MCS sets the slave) and conv_ctrl clears
+    its registers and VALID on ENR low, so only the release waits for a
+    clock edge. The leakage bench stops the clock low before EN falls, then
+    lowers EN with the clock running and stops it high. ENR read 7 and 5 uV
+    in the two windows and the macro drew 1.683 and 1.680 uA at ff_hot
+    (make sim of benches/leakage.sp, before notes 67 and 72).
+65. **The enable master kicked 0.27 V past VDDA.** MASTER gated the middle
+    device of the odd-phase stack. When the clock rose with P2Y low, the
+    stack node under it rose and the gate-channel capacitance of that 3 um
+    device lifted the held MASTER to 1.59 V at ff_hot, which the oxide run
+    listed. A 16 fF capacitor on MASTER left 1.50 V. MASTER now gates the
+    foot of the stack and the pass gate is 0.3 um, and MASTER stays within
+    the supply's own ringing (1.40 V) in benches/blocks/phase_timing.sp at
+    ff_hot.
+66. **d_cosim lost its logic in a second analysis.** The held wake-up run
+    was first a second transient in the same ngspice run, after alterparam
+    and reset, and then after alter without reset. Either way d_cosim
+    reported "mismatched XSPICE/co-simulator input counts: 13/0" and VALID
+    never rose. The wakeup bench is now a command, ammonite/wakeup.py, that
+    runs the two transients as two ngspice runs from one deck.
+67. **Bootstrapped gates 0.9 V above the bulk.** In stages 2 to 4 and the
+    flash, VIN sits at the precharged VDDA when tracking starts, so the
+    boosted gate reached 2.24 V against a bulk at VSSA at ff_hot, and MB10
+    took 2.25 V gate to source (make record-stress). The bottom-plate
+    switches and the base follower MB2 now sit in an isolated p-well on
+    BASE, which follows VIN in the track and sits at VSSA in the hold, MB10
+    is gated by TRK through a long device, and MB11 and MB12 tie BASE to
+    VIN in the track. No sampling-switch device now exceeds the supply's
+    own peak by more than 20 mV. The Cf flip switch of dac_switches still
+    reaches 2.04 V (MFLIPNN, MFLIPNP gate to bulk, MSHARE gate to source);
+    its fix, a constant-VGS bootstrap in a well of its own, is open.
+68. **The kit's isolbox stopped the operating point.** With the isolbox on
+    BASE, the whole-ADC operating point failed at ss_cold. It converged with
+    a softer breakdown slope or without the diode's series resistance. The
+    well junction is a 30 fF estimate to VDDA (cparasitic) until the benches
+    that need an operating point start from a power-up. This is open, and
+    the drawn core will need the kit's device.
+69. **DAC gain 1.6 % under half the input gain.** VREFP and VREFN come
+    through the bench's 50 ohm with 22 pF on chip, and sit 5.3 and 5.9 mV
+    off at the freeze at tt. Two thirds of that is the DAC's own charge
+    after DL and one third the comparators' input pull onto VREFN. With
+    0.1 ohm references the DAC gain was 0.3 % above half the input gain;
+    with 88 pF of decoupling it was still 0.96 % under, because the mean
+    reference current leaves a standing drop across the 50 ohm. Moving the
+    two units that carry no decision to the flip brought the shortfall to
+    1.37 %. The rest needs less reference charge; this is open (traced on a
+    copy of the stage_gain deck at tt).
+70. **A longer lv NMOS leaks more at ff_hot.** Off current rose from
+    1.9 nA/um at L = 0.13 um to 13 nA/um at 0.5 um, while PMOS fell from
+    4.3 to 0.7 nA/um at 0.25 um. In csamp, M6 at 0.5 um raised the idle
+    current from 60 to 173 nA. NMOS on the leakage paths are stacked and
+    PMOS are lengthened.
+71. **Attempt on the held common mode: floating top plates for stages 2 to
+    4.** The top plates of stages 2 to 4 and the flash were reset to VDDA
+    while the previous stage precharged and floated, tied together, from
+    its release to their own sampling edge, then stepped down by VREFP
+    through 185 fF. The stage-2 transfer fell to -0.24 at tt and -0.23 at
+    ss_cold (make record-stages), but stage 1 read 2.083 at tt and 2.104 at
+    ff_hot with 22.6 mV of hold drift at ss_cold, stage 4 at ss_cold held
+    0.652 V with a gain near 1, and power rose by the step drivers (about
+    55 uW). A 64 fF step and no step left 0.655 to 0.754 V. It is not in
+    the design.
+72. **Attempt: stage-1 reset level 0.61 VDDA - 0.1 V.** CB emptied at
+    VREFP instead of VDDA raised VCMI at release only from 0.586 to 0.608 V
+    at tt and from 0.435 to 0.458 V at ss_cold, against 0.634 and 0.561 V
+    designed, because the top plates return at their low hold level each
+    cycle. Stage 1 at ss_cold fell to 1.916 with 26 mV of hold drift. It is
+    not in the design.
+73. **Held common mode after the transmission gates.** With the PMOS
+    halves and their TRKB driver, stage 1 held 0.656 V at tt on the codes
+    trimmed before, and 0.674 V with the isolated well, against 0.587 V.
+    Every code of the 4-bit trim then left it above 0.67 V, so the trim
+    search had no code near 0.6 V.
+74. **The deadline cut left decisions floating part-way.** The comparator
+    pulled QUP and QDN up through a PMOS that DL switched off. A comparator
+    that resolved with the deadline kept its output at 0.37 to 0.59 V with
+    VDDA at 1.08 V. conv_ctrl read 0 while the DAC's decode gates sat in
+    their transition region, so bottom plates reached a reference 2.5 to
+    3.5 ns after DL, and 11 of the 12 wrong codes of the ss_cold ramp came
+    from this. Behind 1.08 V the inverter latch also balanced near 0.55 V
+    with both pairs below threshold and regenerated with a time constant
+    over 100 ps. The latch is now NMOS-only. PMOS loads, each turned off by
+    its own output, hold the undecided balance near 0.85 V, and at DL two
+    switches ground the cross pair's sources. It regenerates with 31 to
+    35 ps at ss_cold, the window is below 0.51 mV at every corner and
+    crossing, and every decision reaches a rail (make record-deadline). The
+    ss_cold ramp then read 1 LSB, rms 0.40 LSB, and no reversal (make
+    record-ramp-time).
