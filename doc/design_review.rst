@@ -166,6 +166,64 @@ built.
        input pull by two gate delays.
      - ``make record-comparator`` (comparator bench behind the real
        phase_gen at the three corners) and ``make record-threshold``
+   * - R20
+     - A comparator that resolved with the deadline left QUP or QDN at 0.37
+       to 0.59 V at ss_cold, which the logic read as 0 while the DAC's
+       decode gates drifted to a reference during the amplify phase.
+     - Blocks conversion at the slow corner and in mismatch
+     - An NMOS-only latch whose cross pair is grounded at DL, so that it
+       regenerates from whatever it holds there, with inverter outputs that
+       reach a rail for every decision (doc/failures.rst, note 74).
+     - ``make record-deadline`` (benches/blocks/strongarm_deadline.sp
+       behind the real phase_gen, three corners and four crossings) and the
+       conversion rows
+   * - R21
+     - The held common mode of stage n moved by -1.2 (tt) to -1.6 (ss_cold)
+       times the common mode that it sampled, so an error alternated and
+       grew down the pipeline.
+     - Holds conversion at ss_cold
+     - Not yet fixed in the design. Floating top plates for stages 2 to 4
+       brought the transfer to -0.24 but cost stage-1 gain, hold drift and
+       power (notes 71 and 72, after notes 58 to 60). With the deadline
+       latch the ss_cold ramp reads 1 LSB without it.
+     - ``make record-stages`` and the conversion rows; pending row
+       stage_common_mode
+   * - R22
+     - A damped loop frozen after it settles holds 2 beta A / (1 + beta A),
+       1.8 to 4 % low.
+     - Blocks conversion_mismatch and the gain target
+     - The fitted input gain a of stage_gain is printed at every corner
+       beside the chord gain; the static error is not cancelled by a larger
+       Cs yet.
+     - residue_gain, the input_gain figure of stage_gain, conversion_mismatch
+   * - R23
+     - Each named way of holding the common mode fails one row unless made
+       exact: a unity follower overshoots, a fixed tail charge holds VDDA
+       less a fixed drop.
+     - Blocks conversion at ss_cold
+     - As R21: the floating top plates follow with the array's own coupling
+       gain, which is the exact form, but the attempt is not in the design.
+     - ``make record-stages`` (stage-2 transfer from two runs)
+   * - R24
+     - Half-scaled stages 3 and 4 change the loads that stages 2 and 4 were
+       sized for.
+     - Blocks conversion_tt and conversion_mismatch if done by halving
+     - Stages 3 and 4 are still full scale. Power is cut elsewhere
+       (doc/failures.rst, note 75).
+     - The power row and ``make record-stages``
+   * - R25
+     - A regeneration row on the worst input of a sweep cannot be met, as
+       some input always leaves the latch short.
+     - The row as first written fails on any circuit
+     - The row is the fitted regeneration time constant and the input window
+       that leaves an output more than 0.1 V from a rail 0.3 ns after DL.
+     - ``make record-deadline`` (ammonite/deadline.py fits both)
+   * - R26
+     - The power bench read VDDA alone while the DAC spends reference charge.
+     - A binding row judged on the wrong figure
+     - The power bench prints VDDA, VREFP and VREFN power, and analog_mw,
+       which the row reads, is their sum.
+     - The power row
 
 The review of the first whole circuit measured the faults below on a copy,
 outside CI. Each row gives the fix made here.
@@ -256,22 +314,66 @@ A second review of the plan worked the cases below by reading alone.
      - One shared reset level cannot hold the gain of stages 2 to 4 when
        the residue common mode they sample moves with the corner.
      - Likely misses conversion at the corners
-     - The held common mode of stage 1 is within 11 mV of 0.6 V at tt and
-       ff_hot, but 0.505 V at ss_cold; a reset level that follows the
-       sampled common mode is not built.
-     - stage2_gain and stage2_cm_v of stage_gain; pending row
-       residue_common_mode
+     - Measured as R21: the transfer is beyond -1 at tt and ss_cold. The
+       attempt with floating top plates is in doc/failures.rst, note 71.
+       The conversion rows are met at the three corners without it.
+     - ``make record-stages``; pending row stage_common_mode
    * - P3
      - With CLK stopped before EN falls, the EN register never clears and the
        macro never powers down.
      - Misses power_down in use
-     - EN low is to clear the register and VALID asynchronously. Not built.
-     - Pending: the power_down row and the enable_clear part
+     - EN low clears the enable register, conv_ctrl's registers and VALID
+       at once, and only the release waits for a rising clock edge. With EN
+       low and no clock the register powers up cleared.
+     - The leakage bench: the clock stops low before EN falls, then EN falls
+       with the clock running and the clock stops high; ENR is read in both
+       windows. The held run of the wakeup bench starts from the operating
+       point with EN low.
    * - P4
      - After a long power-down VCMI could sit anywhere, a level no bench
        starts from.
      - Risks wrong codes flagged valid
-     - VCMI is held at VSSA while ENR is low, and the flying capacitors rest
-       charged, so every wake-up starts from VSSA.
-     - benches/blocks/vcmi_settle.sp (start from VSSA after a power-down)
-       and the wakeup bench
+     - VCMI is held at VSSA while ENR is low, so every wake-up starts from
+       the same level, and VALID waits four cycles after EN is registered.
+     - The held run of the wakeup bench (operating point with EN low, then
+       EN raised), beside the supply ramp and the short EN drop; each wake
+       is judged for wakeup, startup and wakeup_code
+
+A review of the whole circuit at the three corners measured the faults
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The leakage bench dropped EN on the last rising clock edge and
+       stopped the clock, so the macro stayed enabled and drew 31.8 uA at
+       ff_hot.
+     - Hides the power_down row
+     - As P3 (doc/failures.rst, note 64).
+     - power_down, with ENR printed in both idle windows
+   * - K2
+     - Boosted gates reached 1.71 to 1.74 V at tt and more at ff_hot,
+       beyond the models' VGB_MAX of 1.6 V, and nothing printed it.
+     - Oxide reliability
+     - The sampling switches sit in an isolated p-well that follows the
+       input (note 67). The Cf flip switch still reaches 2.04 V.
+     - ``make record-stress`` (every MOS at ff_hot); pending part gate_stress
+   * - K3
+     - The sampling switches were a boosted NMOS alone, not transmission
+       gates.
+     - Departs from the specification
+     - A PMOS half on TRKB beside each boosted NMOS.
+     - ``make record-settle`` and the conversion rows
+   * - K4
+     - Conversion, supply rejection and wake-up code missed at ss_cold and
+       in the mismatch run on the first amplifier.
+     - Blocks the corner rows
+     - The amplifier repair that came before, and R20 here.
+     - The conversion, supply_rejection and wakeup_code rows in CI

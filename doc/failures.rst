@@ -1,6 +1,6 @@
-========================
+=========================
 Design failures and fixes
-========================
+=========================
 
 Each note gives what failed, its cause and its fix. Notes whose fix is still
 open say so.
@@ -159,7 +159,7 @@ Conversion logic and simulation
     latches regenerate. The ramps at ss_cold and ff_hot and the five
     mismatch samples ran through. The cause in the circuit is not found
     yet; the tt ramp rows and the power row stay open with it. The cause is
-   note 31, and the stops are gone.
+    note 31, and the stops are gone.
 31. **Bootstrap bases kicked below ground.** The power bench at tt stopped
     with "timestep too small" at 150.586 ns. At each track start TRKB
     (SMPB) released the pull-down of BASE (TBASE) one inverter after the
