@@ -242,8 +242,9 @@ record-step: record-stage-gain
 	  ff_hot=$(BUILD)/signoff/adc.sim.stage_gain/spec/stage_gain/ff_hot
 
 # Each block's shortest bench once at the four crossings of supply,
-# temperature and process that the specification's ranges allow, the
-# passives at their own extremes and at the opposite ones. A run that fails
+# temperature and process that the specification's ranges allow (corner_*
+# above: slow transistors at -40 C and 1.32 V, fast ones at 85 C and 1.08 V,
+# and the locked corners with the passives at the opposite extreme). A run that fails
 # is recorded with its exit status and the target goes on.
 CROSSINGS := ss_fast_cold ff_slow_hot ss_cold_bcs ff_hot_wcs
 CROSSED   := benches/blocks/sample_switch_settle.sp benches/blocks/dac_settle.sp \
@@ -253,7 +254,7 @@ record-crossed: all
 	@mkdir -p $(RUNS)
 	{ echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice || echo ', with uncommitted schematics')"; \
 	  for deck in $(CROSSED); do for corner in $(CROSSINGS); do \
-	    echo; echo "== $$(basename $$deck .sp) at $$corner: $$(echo $(corner_$$corner))"; \
+	    echo; echo "== $$(basename $$deck .sp) at $$corner"; \
 	    $(MAKE) -s sim DECK=$$deck CORNER=$$corner 2>&1 | grep -v '^ *[a-z_0-9]* *= .* \(from\|targ\|at\)=' ; \
 	    status=$${PIPESTATUS[0]}; \
 	    if [ $$deck = benches/stage_gain.sp ] && [ $$status = 0 ]; then \
