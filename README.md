@@ -88,10 +88,10 @@ cap_cmim or an rppd of the kit.
 
 | Block | Kind | Content |
 |---|---|---|
-| `sample_switch` | xschem | Bootstrapped bottom-plate switches and a transmission gate from the top plate to VCMI, one per side |
+| `sample_switch` | xschem | Bottom-plate transmission gates, the NMOS half bootstrapped in an isolated p-well that follows the input, and a transmission gate from the top plate to VCMI, one per side |
 | `mdac_caps` | xschem | Cs = Cf = 4 units of 25 fF per side, common-centroid with dummies |
 | `csamp` | xschem | Two-stage charge-steering amplifier: resistor-tailed input pair, damping resistor between X and Y, second pair on a capacitor floor through the 4-bit rppd trim |
-| `strongarm` | xschem | StrongARM latch on its own sampling capacitors, threshold by capacitor ratio, deadline latch |
+| `strongarm` | xschem | StrongARM comparator on its own sampling capacitors, threshold by capacitor ratio, NMOS-only latch that regenerates at the deadline |
 | `dac_switches` | xschem | Reference switches, their decision gates and the bootstrapped Cf flip switch |
 | `vcmi_gen` | xschem | Switched-capacitor reset level, VDDA less 0.78 (VREFP - VREFN), held at VSSA while disabled |
 | `phase_gen` | xschem | Non-overlapping phases, strobes after the comparators' input pull, deadlines, amplifier releases and the EN register |
@@ -140,6 +140,10 @@ committed in doc/runs.
 | `make record-stage-gain` | stage_gain bench at tt, ss_cold and ff_hot |
 | `make record-step` | the same runs, plotted as doc/step_response.png |
 | `make record-settle` | sampling-switch settling at ss_cold |
+| `make record-stages` | stages 1 to 4, each behind its predecessor, at tt and ss_cold, and the stage-2 common-mode transfer |
+| `make record-deadline` | regeneration time constant and input window of the deadline latch at the three corners and four crossings |
+| `make record-stress` | largest gate-source, gate-drain and gate-bulk voltage of every MOS at ff_hot |
+| `make record-crossed` | each block's shortest bench at the four crossings of process, supply, temperature and passives |
 | `make record-comparator` | comparator thresholds and deadline margins behind the real phase_gen at the three corners |
 | `make record-threshold` | stage-1 input at each comparator threshold and 0.1 mV either side, at tt and ss_cold |
 | `make record-ramp-time` | the ramp at ss_cold alone, with the CPU time of its ngspice run |
