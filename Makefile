@@ -255,7 +255,7 @@ record-crossed: all
 	{ echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice || echo ', with uncommitted schematics')"; \
 	  for deck in $(CROSSED); do for corner in $(CROSSINGS); do \
 	    echo; echo "== $$(basename $$deck .sp) at $$corner"; \
-	    $(MAKE) -s sim DECK=$$deck CORNER=$$corner 2>&1 | grep -v '^ *[a-z_0-9]* *= .* \(from\|targ\|at\)=' ; \
+	    $(MAKE) -s sim DECK=$$deck CORNER=$$corner 2>&1; \
 	    status=$${PIPESTATUS[0]}; \
 	    if [ $$deck = benches/stage_gain.sp ] && [ $$status = 0 ]; then \
 	      $(BUILD)/venv/bin/python -m ammonite.post stage_gain --dir $(ROOT)/$(BUILD)/run/stage_gain-$$corner --from 82n 2>&1; \
