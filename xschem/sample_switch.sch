@@ -19,13 +19,13 @@ C {ipin.sym} -600 100 0 0 {name=p11 lab=SMP}
 C {iopin.sym} -600 140 0 0 {name=p12 lab=VDDA}
 C {iopin.sym} -600 180 0 0 {name=p13 lab=VSSA}
 T {local complements} 0 420 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MP1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MP1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 2 0 {name=l1 lab=TRKB}
 C {lab_pin.sym} -20 520 0 0 {name=l2 lab=TRK}
 C {lab_pin.sym} 20 490 2 0 {name=l3 lab=VDDA}
 C {lab_pin.sym} 20 520 2 0 {name=l4 lab=VDDA}
-T {16 um of PMOS gate, 70 ps at ss_cold} -60 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=MN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 um of PMOS gate} -60 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=MN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 490 2 0 {name=l5 lab=TRKB}
 C {lab_pin.sym} 280 520 0 0 {name=l6 lab=TRK}
 C {lab_pin.sym} 320 550 2 0 {name=l7 lab=VSSA}
@@ -42,10 +42,10 @@ C {lab_pin.sym} 880 520 0 0 {name=l14 lab=SMP}
 C {lab_pin.sym} 920 550 2 0 {name=l15 lab=VSSA}
 C {lab_pin.sym} 920 520 2 0 {name=l16 lab=VSSA}
 T {track bootstrap} 0 620 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cmim.sym} 0 720 0 0 {name=CB1 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 720 0 0 {name=CB1 model=cap_cmim w=9.5u l=9.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 690 2 0 {name=l17 lab=BOOT}
 C {lab_pin.sym} 0 750 2 0 {name=l18 lab=BASE}
-T {220 fF against 40 fF of gate load} -60 770 0 0 0.2 0.2 {}
+T {138 fF against about 24 fF of gate load, GATE at 1.88 V at ff_hot} -60 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 720 0 0 {name=MB1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 690 2 0 {name=l19 lab=BASE}
 C {lab_pin.sym} 280 720 0 0 {name=l20 lab=PARK}
@@ -118,71 +118,71 @@ C {lab_pin.sym} 1480 980 0 0 {name=l325 lab=TRKB}
 C {lab_pin.sym} 1520 950 2 0 {name=l326 lab=VIN}
 C {lab_pin.sym} 1520 980 2 0 {name=l327 lab=VDDA}
 T {bottom-plate transmission gates} 0 1080 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1180 0 0 {name=MS1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1180 0 0 {name=MS1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1150 2 0 {name=l53 lab=B1}
 C {lab_pin.sym} -20 1180 0 0 {name=l54 lab=GATE}
 C {lab_pin.sym} 20 1210 2 0 {name=l55 lab=VIN}
 C {lab_pin.sym} 20 1180 2 0 {name=l56 lab=BASE}
-T {60 ps with 25 fF at ss_cold} -60 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1180 0 0 {name=MS2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {well under 0.2 ns with 25 fF at ss_cold} -60 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1180 0 0 {name=MS2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1150 2 0 {name=l57 lab=B2}
 C {lab_pin.sym} 280 1180 0 0 {name=l58 lab=GATE}
 C {lab_pin.sym} 320 1210 2 0 {name=l59 lab=VIN}
 C {lab_pin.sym} 320 1180 2 0 {name=l60 lab=BASE}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1180 0 0 {name=MS3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1180 0 0 {name=MS3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1150 2 0 {name=l61 lab=B3}
 C {lab_pin.sym} 580 1180 0 0 {name=l62 lab=GATE}
 C {lab_pin.sym} 620 1210 2 0 {name=l63 lab=VIN}
 C {lab_pin.sym} 620 1180 2 0 {name=l64 lab=BASE}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1180 0 0 {name=MS4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1180 0 0 {name=MS4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1150 2 0 {name=l65 lab=B4}
 C {lab_pin.sym} 880 1180 0 0 {name=l66 lab=GATE}
 C {lab_pin.sym} 920 1210 2 0 {name=l67 lab=VIN}
 C {lab_pin.sym} 920 1180 2 0 {name=l68 lab=BASE}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1180 0 0 {name=MS5 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1180 0 0 {name=MS5 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1150 2 0 {name=l69 lab=BF}
 C {lab_pin.sym} 1180 1180 0 0 {name=l70 lab=GATE}
 C {lab_pin.sym} 1220 1210 2 0 {name=l71 lab=VIN}
 C {lab_pin.sym} 1220 1180 2 0 {name=l72 lab=BASE}
 T {4x the unit for 100 fF} 1140 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1180 0 0 {name=MS6 l=0.13u w=5.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1180 0 0 {name=MS6 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1150 2 0 {name=l73 lab=BK}
 C {lab_pin.sym} 1480 1180 0 0 {name=l74 lab=GATE}
 C {lab_pin.sym} 1520 1210 2 0 {name=l75 lab=VIN}
 C {lab_pin.sym} 1520 1180 2 0 {name=l76 lab=BASE}
-T {120 fF of flash inputs} 1440 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1180 0 0 {name=CW5 model=cparasitic C=30f spiceprefix=X}
+T {120 fF of flash inputs, 75 ps at ss_cold} 1440 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 1180 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2100 1150 2 0 {name=l310 lab=BASE}
 C {lab_pin.sym} 2100 1210 2 0 {name=l311 lab=VDDA}
-T {The switches and MB2 sit in an isolated p-well on BASE, so that their gates stay within VDDA of the bulk. CW5 estimates the well junction to its isolation at VDDA (24 um2), because the kit isolbox model stops the operating point of the whole ADC at ss_cold.} 2040 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1460 0 0 {name=MSP1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {The switches and MB2 sit in an isolated p-well on BASE, so that their gates stay within VDDA of the bulk. CW5 estimates the well junction to its isolation at VDDA (16 um2), because the kit isolbox model stops the operating point of the whole ADC at ss_cold.} 2040 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1460 0 0 {name=MSP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1430 2 0 {name=l200 lab=B1}
 C {lab_pin.sym} -20 1460 0 0 {name=l201 lab=TRKB}
 C {lab_pin.sym} 20 1490 2 0 {name=l202 lab=VIN}
 C {lab_pin.sym} 20 1460 2 0 {name=l203 lab=VDDA}
-T {W of MS1, Ron within 8 % (18 % alone) over 0.4 to 0.8 V at ss_cold} -60 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1460 0 0 {name=MSP2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W of MS1, BK time constant within 9 % over 0.4 to 0.8 V at ss_cold} -60 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1460 0 0 {name=MSP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1430 2 0 {name=l204 lab=B2}
 C {lab_pin.sym} 280 1460 0 0 {name=l205 lab=TRKB}
 C {lab_pin.sym} 320 1490 2 0 {name=l206 lab=VIN}
 C {lab_pin.sym} 320 1460 2 0 {name=l207 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1460 0 0 {name=MSP3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1460 0 0 {name=MSP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1430 2 0 {name=l208 lab=B3}
 C {lab_pin.sym} 580 1460 0 0 {name=l209 lab=TRKB}
 C {lab_pin.sym} 620 1490 2 0 {name=l210 lab=VIN}
 C {lab_pin.sym} 620 1460 2 0 {name=l211 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1460 0 0 {name=MSP4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1460 0 0 {name=MSP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1430 2 0 {name=l212 lab=B4}
 C {lab_pin.sym} 880 1460 0 0 {name=l213 lab=TRKB}
 C {lab_pin.sym} 920 1490 2 0 {name=l214 lab=VIN}
 C {lab_pin.sym} 920 1460 2 0 {name=l215 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1460 0 0 {name=MSP5 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1460 0 0 {name=MSP5 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1430 2 0 {name=l216 lab=BF}
 C {lab_pin.sym} 1180 1460 0 0 {name=l217 lab=TRKB}
 C {lab_pin.sym} 1220 1490 2 0 {name=l218 lab=VIN}
 C {lab_pin.sym} 1220 1460 2 0 {name=l219 lab=VDDA}
 T {W of MS5, 100 fF} 1140 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1460 0 0 {name=MSP6 l=0.13u w=5.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1460 0 0 {name=MSP6 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1430 2 0 {name=l220 lab=BK}
 C {lab_pin.sym} 1480 1460 0 0 {name=l221 lab=TRKB}
 C {lab_pin.sym} 1520 1490 2 0 {name=l222 lab=VIN}
