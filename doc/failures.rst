@@ -576,3 +576,17 @@ Corners, power-down and oxide voltages
     crossing, and every decision reaches a rail (make record-deadline). The
     ss_cold ramp then read 1 LSB, rms 0.40 LSB, and no reversal (make
     record-ramp-time).
+75. **Analog power above 1 mW with the reference pins counted.** The power
+    bench at tt read 1.085 mW from VDDA and 0.034 mW net from the
+    references, 1.119 mW. Sense sources in a copy of the bench put 566 uW
+    in the four amplifiers, 176 uW in phase_gen, 139 uW in the sampling
+    switches (78 uW of bootstrap recharge), 102 uW in the DAC switches and
+    105 uW in the comparators. In stage 1, 504 fC of the 660 fC that the
+    output precharge draws each cycle flows in the 1 ns between the flip
+    and the amplifier release, while stage 2 already tracks: its bottom
+    plates, comparator inputs and switch well are charged to VDDA and then
+    discharged to 0.6 V into the tail capacitor. The sampling switches were
+    halved, with the bootstrap capacitor scaled to hold the gate level, for
+    1.018 mW (VDDA 0.977, VREFP 0.060, VREFN -0.018). The row stays open
+    until stages 3 and 4 and the flash load are scaled, or the next stage
+    starts tracking at the release.
