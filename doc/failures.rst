@@ -590,3 +590,12 @@ Corners, power-down and oxide voltages
     1.018 mW (VDDA 0.977, VREFP 0.060, VREFN -0.018). The row stays open
     until stages 3 and 4 and the flash load are scaled, or the next stage
     starts tracking at the release.
+76. **The tt ramp stopped at the odd strobe.** In the CI run of 9b598d4 the
+    ramp at tt stopped with "timestep too small" at 835.824 ns, 0.82 ns
+    after a falling clock edge, where STB1 rises at 26 V/ns and the tails
+    of the seven odd comparators fall. A rerun to 836 ns saving every node
+    stopped at the same instant with steps of 7 to 14 ps before it, so the
+    step is not crossing the strobe as in note 50; Newton does not converge
+    there. No node is beyond the rails by more than 0.16 V at the stop. The
+    ss_cold and ff_hot ramps and the five mismatch samples at tt ran through
+    with 1 LSB and no reversal. The cause is open.
