@@ -81,6 +81,10 @@ corner_ss_fast_cold := ss typ typ -40 1.32
 corner_ff_slow_hot  := ff typ typ 85 1.08
 corner_ss_cold_bcs  := ss bcs bcs -40 1.08
 corner_ff_hot_wcs   := ff wcs wcs 85 1.32
+# the corners of signoff/crossings.toml, where process, supply and temperature add up
+corner_ss_hot   := ss wcs wcs 85 1.08
+corner_tt_hot   := tt typ typ 85 1.2
+corner_ff_cold  := ff bcs bcs -40 1.32
 corner_words    = $(or $(corner_$(CORNER)),$(error unknown CORNER $(CORNER)))
 RUN_DIR         = $(ROOT)/$(BUILD)/run/$(basename $(notdir $(DECK)))-$(CORNER)
 
@@ -185,7 +189,7 @@ SOLVER := $(BUILD)/solver
 record-solver: all
 	@mkdir -p $(RUNS) $(SOLVER)
 	cp benches/stage_gain.sp $(SOLVER)/solver_bench.sp
-	sed -e 's/^\.tran 100p 152n 0 35p$$/.tran 100p 152n 0 10p/' \
+	sed -e 's/^\.tran 100p 152n 0 35p uic$$/.tran 100p 152n 0 10p uic/' \
 	    -e '/^set xtrtol=7$$/d' benches/stage_gain.sp > $(SOLVER)/solver_reference.sp
 	{ for deck in solver_bench solver_reference; do \
 	    echo "== $$deck"; grep -h -E '^\.option|^\.tran|^set xtrtol' $(SOLVER)/$$deck.sp; \
@@ -194,14 +198,14 @@ record-solver: all
 	  done; } 2>&1 | tee $(RUNS)/solver_tt.txt
 
 # The first 260 ns of the ramp bench at tt with its solver settings (trapezoidal,
-# 35 ps, trtol 7, KLU, abstol 0.1 nA, from a power-up), with Sparse, its former
+# 35 ps, trtol 7, KLU, abstol 1 nA, from a power-up), with Sparse, its former
 # solver, with gear at the trtol of 1 that the logic bridges set (an earlier
 # setting), with a 50 ps step limit, and with a 10 ps limit at trtol 1 and the
 # default abstol of 1 pA as the reference, all side by side: CPU, time points,
 # and the held residues of stages 1 to 3 against the reference
 # (ammonite/solver.py). Each variant's deck must differ from the bench's.
 SOLVER_RAMP := bench sparse gear_trtol1 trap_50p reference
-RAMP_OPTION := .option method=trap rshunt=1e12 klu abstol=1e-10
+RAMP_OPTION := .option method=trap rshunt=1e12 klu abstol=1e-9
 RAMP_BENCH  := .tran 100p 1410n 0 35p uic
 RAMP_TRAN   := .tran 100p 260n 0 35p uic
 record-solver-ramp: all
@@ -215,8 +219,8 @@ record-solver-ramp: all
 	      -e 's/^run$$/run\nrusage all\nwrdata held.txt v(xadc.xcore.r1p)-v(xadc.xcore.r1n) v(xadc.xcore.r2p)-v(xadc.xcore.r2n) v(xadc.xcore.r3p)-v(xadc.xcore.r3n)/' \
 	      benches/ramp.sp > $(SOLVER)/ramp_$$variant.sp; \
 	done
-	sed -i -e 's/^$(RAMP_OPTION)$$/.option method=trap rshunt=1e12 abstol=1e-10/' $(SOLVER)/ramp_sparse.sp
-	sed -i -e 's/^$(RAMP_OPTION)$$/.option method=gear rshunt=1e12 klu abstol=1e-10/' -e '/^set xtrtol=7$$/d' $(SOLVER)/ramp_gear_trtol1.sp
+	sed -i -e 's/^$(RAMP_OPTION)$$/.option method=trap rshunt=1e12 abstol=1e-9/' $(SOLVER)/ramp_sparse.sp
+	sed -i -e 's/^$(RAMP_OPTION)$$/.option method=gear rshunt=1e12 klu abstol=1e-9/' -e '/^set xtrtol=7$$/d' $(SOLVER)/ramp_gear_trtol1.sp
 	sed -i -e 's/^$(RAMP_TRAN)$$/.tran 100p 260n 0 50p uic/' $(SOLVER)/ramp_trap_50p.sp
 	sed -i -e 's/^$(RAMP_OPTION)$$/.option method=trap rshunt=1e12 klu/' \
 	       -e 's/^$(RAMP_TRAN)$$/.tran 100p 260n 0 10p uic/' -e '/^set xtrtol=7$$/d' $(SOLVER)/ramp_reference.sp
@@ -241,12 +245,13 @@ record-step: record-stage-gain
 	  ss_cold=$(BUILD)/signoff/adc.sim.stage_gain/spec/stage_gain/ss_cold \
 	  ff_hot=$(BUILD)/signoff/adc.sim.stage_gain/spec/stage_gain/ff_hot
 
-# Each block's shortest bench once at the four crossings of supply,
-# temperature and process that the specification's ranges allow (corner_*
-# above: slow transistors at -40 C and 1.32 V, fast ones at 85 C and 1.08 V,
-# and the locked corners with the passives at the opposite extreme). A run that fails
-# is recorded with its exit status and the target goes on.
-CROSSINGS := ss_fast_cold ff_slow_hot ss_cold_bcs ff_hot_wcs
+# Each block's shortest bench once at the crossings of supply, temperature
+# and process that the specification's ranges allow (corner_* above: slow
+# transistors at -40 C and 1.32 V, fast ones at 85 C and 1.08 V, the locked
+# corners with the passives at the opposite extreme, and the three corners
+# of signoff/crossings.toml). A run that fails is recorded with its exit
+# status and the target goes on.
+CROSSINGS := ss_fast_cold ff_slow_hot ss_cold_bcs ff_hot_wcs ss_hot tt_hot ff_cold
 CROSSED   := benches/blocks/sample_switch_settle.sp benches/blocks/dac_settle.sp \
              benches/blocks/strongarm_power.sp benches/blocks/vcmi_disturb.sp \
              benches/blocks/phase_timing.sp benches/stage_gain.sp

@@ -166,6 +166,10 @@ def settled_from(levels, tolerance, window):
     return None
 
 
+# the held residue's slope is fitted over inputs of at least +-0.35 V
+FIT_SPAN = 0.35
+
+
 def stage_gain(folder, start, inputs, hold_delay=3.0e-9):
     """Held stage-1 residue of one input a cycle, from the first flip edge after start, and stage 2 behind it."""
     changes = vcd.read(Path(folder) / "phases.vcd", ["dclk", "dsample", "dflip", "drelease", "dhold"])
@@ -211,12 +215,17 @@ def stage_gain(folder, start, inputs, hold_delay=3.0e-9):
             second[wanted] = at(second_times, second_values, later[0])
             second_commons[wanted] = at(second_common_times, second_common_values, later[0])
 
-    gains = residue.chord_gains({x: held[x] for x in held if -x in held})
-    figures = {"gain": residue.furthest(gains.values(), 2.0)}
-    figures |= {f"gain_{round(x * 1000)}mv": gain for x, gain in gains.items()}
+    # The gain is the slope of the held residue against the input, fitted with
+    # the decision as a second term over the pairs; a chord adds back an ideal
+    # DAC step, so the chords are printed beside it and judge nothing.
     pairs = {x: held[x] for x in held if -x in held}
+    if max(pairs) < FIT_SPAN - 1e-9:
+        raise ValueError(f"the pairs span +-{max(pairs)} V, not the +-{FIT_SPAN} V that the gain is fitted over")
     input_gain, dac_gain, offset = residue.fit(pairs)
-    figures |= {"input_gain": input_gain, "dac_gain": dac_gain, "residue_offset_mv": 1000 * offset}
+    figures = {"gain": input_gain, "input_gain": input_gain, "dac_gain": dac_gain, "residue_offset_mv": 1000 * offset}
+    gains = residue.chord_gains(pairs)
+    figures |= {f"gain_{round(x * 1000)}mv": gain for x, gain in gains.items()}
+    figures["chord_furthest"] = residue.furthest(gains.values(), 2.0)
     smallest = min(x for x in held if x > 0 and -x in held)
     figures["beta_a"] = residue.loop_gain((applied[smallest], applied[-smallest]), (before[smallest], before[-smallest]),
                                           (error[smallest], error[-smallest]), (held[smallest], held[-smallest]))

@@ -47,10 +47,12 @@ vinput_n input_n_source 0 pwl(0 {input_cm+half_scale} {ramp_start} {input_cm+hal
 * operating-point search on KLU failed in two mismatch samples, where
 * boosted gates and dynamic latches float at DC. rshunt, which gives the
 * other benches' operating point a path to ground, is kept. abstol is
-* 0.1 nA: at the default 1 pA Newton never passed its current test on the
+* 1 nA: at the default 1 pA Newton never passed its current test on the
 * step after the odd strobe in one cycle of the ff_hot ramp, at any step
-* size. make record-solver-ramp compares these settings with a 10 ps run.
-.option method=trap rshunt=1e12 klu abstol=1e-10
+* size, and at 0.1 nA the tt ramp stopped in the same way at 835.82 ns
+* (doc/failures.rst, notes 54 and 76). make record-solver-ramp compares
+* these settings with a 10 ps run.
+.option method=trap rshunt=1e12 klu abstol=1e-9
 .save v(input_p_source) v(input_n_source) v(xadc.xcore.r1p) v(xadc.xcore.r1n)
 .tran 100p 1410n 0 35p uic
 

@@ -83,8 +83,8 @@ built.
    * - R9
      - A gain read at +-50 mV misses the loss of overshoot at full residue.
      - Likely misses conversion_tt
-     - residue_gain is the chord gain furthest from 2 over +-0.05, +-0.15 and
-       +-0.35 V.
+     - residue_gain is the slope of the held residue, fitted with the
+       decision over +-0.35 V; the chords are printed beside it.
      - The stage_gain bench and the residue_gain row
    * - R10
      - The kit's A_VT puts a floor of about 2.6 mV sigma on the stage-1
@@ -132,8 +132,9 @@ built.
      - A freeze timed by X and Y falling lands at 0.58 to 0.66 of the peak
        time at ss_cold if the reset level holds gm/Id.
      - Blocks residue_gain in the underdamped regime
-     - The loop is in the damped regime, where the freeze time hardly moves
-       the gain; the reset level sits a fixed 0.63 V below VDDA.
+     - The reset level sits a fixed 0.63 V below VDDA. The gain still falls
+       with temperature, and at ff, 1.32 V and -40 C the loop is frozen on
+       its overshoot (doc/failures.rst, note 77).
      - The freeze and first-peak times printed by stage_gain at each corner
    * - R16
      - Freezing 15 % early costs 1.4 to 2.3 % of gain in every stage, which
@@ -377,3 +378,9 @@ below.
      - Blocks the corner rows
      - The amplifier repair that came before, and R20 here.
      - The conversion, supply_rejection and wakeup_code rows in CI
+   * - K5
+     - The locked corners pair slow with cold and fast with hot; stage-1
+       gain missed where process, supply and temperature add up.
+     - Blocks residue_gain and conversion over the full ranges
+     - Damping resistor 33.7 kohm; ff at -40 C still open (note 77).
+     - signoff/crossings.toml in CI

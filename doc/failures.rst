@@ -118,7 +118,11 @@ Conversion logic and simulation
 25. **VALID never high when EN is high from power-up.** The settle counter of
     conv_ctrl was cleared only by EN low, so it started unknown and stayed
     unknown. It was replaced by a shift register of EN samples, which fills
-    with known values by itself within seven cycles.
+    with known values within seven cycles in simulation. That does not make
+    EN high from power-up safe: with the registers powered up at ones, as
+    silicon may leave them, VALID rises on the first rising edges, before
+    any sample has passed the pipeline. Only EN low clears the logic, so EN
+    is held low until VDDA is within 1.08 to 1.32 V (README, section 3).
 26. **Reset level with a bias current while clocked.** The present vcmi_gen
     is a clocked flipped follower whose replica and fold branches conduct
     whenever a phase is high, about 40 uA at tt, so its power does not
@@ -598,4 +602,43 @@ Corners, power-down and oxide voltages
     step is not crossing the strobe as in note 50; Newton does not converge
     there. No node is beyond the rails by more than 0.16 V at the stop. The
     ss_cold and ff_hot ramps and the five mismatch samples at tt ran through
-    with 1 LSB and no reversal. The cause is open.
+    with 1 LSB and no reversal. A copy with abstol 1 nA ran past 845 ns,
+    and 1 nA is now the ramp's abstol; with it and the damping resistor of
+    note 77 the tt ramp ran to its end in a signoff sim run, 1 LSB, rms
+    0.46 LSB, no reversal. Why Newton fails at 0.1 nA is not known.
+77. **Stage-1 gain off 2 where supply, temperature and process add up.** The
+    residue_gain row had read the chord furthest from 2; over +-0.15 and
+    +-0.35 V a chord adds back an ideal DAC step, so it read 2.080 at ff_hot
+    while the slope of the held residue was 1.908. The row now reads the
+    slope, fitted with the decision over +-0.35 V, and signoff/crossings.toml
+    holds the gain and the ramp at ss, 1.08 V, 85 C (ss_hot), tt, 85 C
+    (tt_hot) and ff, 1.32 V, -40 C (ff_cold). The stage_gain bench now starts
+    from a power-up, as its operating point failed at ss_hot, with abstol
+    1 nA, as it stopped at the odd strobe at ff_cold. With the 22.7 kohm
+    damping resistor the slope was 1.818, 1.873 and 2.105 at ss_hot, tt_hot
+    and ff_cold, and 1.917, 1.967 and 1.909 at tt, ss_cold and ff_hot, all
+    in trial runs of that bench on copies of the netlists. Saving X, Y and
+    both tails showed the cause. At ss_hot the pair's current is low and,
+    at the freeze, X - Y is 12.5 mV against 2.7 mV left on the top plates:
+    the first stage's gain is about 4.6 and the loop settles short. At
+    ff_cold X and Y fall to the first tail (0.31 V) 0.8 ns after release
+    while the second pair still conducts, so the first stage drops out of
+    saturation and the loop is frozen on its overshoot, +2.4 mV on the top
+    plates. Gain falls with temperature at every process corner. Attempts,
+    in trial runs (gain at ss_hot / tt / ff_cold where run): damping
+    resistor 45.4 kohm, 2.012 / 2.066 / 2.230; no damping resistor, 2.164 /
+    2.144; second pair 48/0.2 um, 1.910 / 2.049; a triode NMOS (gate at
+    VDDA) or PMOS (gate at VSSA) between X and Y beside 45.4 kohm, 1.54 to
+    1.77 and down to 0.48, far too conductive; 60 fF from each top plate to
+    the opposite X or Y with no resistor, which delayed the freeze to 3.3 ns
+    and let the held common mode fall to 0.22 V, 1.555 / 2.171 / 2.412;
+    the first tail resistor in rhigh (-2300 ppm/K), 1.823 / 1.935 and 1.782
+    at ss_cold; the tail floor halved, every gain 0.02 to 0.09 lower. An
+    ideal reset level of 0.6 V gave 1.649 / 1.983 / 2.205 and 2.085 at
+    ff_hot, and 0.65 V gave 1.552 at ss_hot: ss_hot wants a lower reset
+    level and ff_cold a higher one. From the slopes of these runs, a reset
+    level that falls by about 1 mV/K would move both towards 2; it is
+    neither built nor simulated. The damping resistor is now 33.7 kohm,
+    which gives 1.938, 1.970 and 2.182 at ss_hot, tt_hot and ff_cold, and
+    2.008, 2.074 and 2.002 at tt, ss_cold and ff_hot. residue_gain stays
+    open at ff_cold.

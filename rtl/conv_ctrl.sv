@@ -38,9 +38,8 @@ module conv_ctrl #(
     logic signed [2:0] stage1_pair, stage2_pair, stage3_pair;
     logic signed [2:0] stage1_last, stage2_last, stage3_last, stage4_last;
 
-    // Enable history, sampled mid-cycle. A shift register rather than a
-    // counter, so that it reaches known values by itself after power-up with
-    // EN already high.
+    // Enable history, sampled mid-cycle: a shift register whose bits fill
+    // with ones, one a cycle, after ENR rises. Only ENR low clears it.
     localparam int HISTORY = SETTLE + 3;
     logic [HISTORY-1:0] enabled;
 

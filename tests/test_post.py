@@ -112,11 +112,11 @@ class SupplyPostTest(unittest.TestCase):
             post.supply(folder, 82e-9, 28)
 
 
-def stage_gain_folder(input_gain=1.96, dac_gain=0.99, beta=0.4, loop=50.0, second_gain=2.0, drift=0.0, late_input=None):
+def stage_gain_folder(input_gain=1.96, dac_gain=0.99, beta=0.4, loop=50.0, second_gain=2.0, drift=0.0, late_input=None,
+                      inputs=(-0.35, -0.15, -0.05, 0.05, 0.15, 0.35, 0.3)):
     """A run folder of the stage_gain bench: one input a cycle from cycle 8, a residue that settles with
     a 0.2 ns time constant after release and freezes 1 ns later, and stage 2 behind it."""
     folder = Path(tempfile.mkdtemp())
-    inputs = [-0.35, -0.15, -0.05, 0.05, 0.15, 0.35, 0.3]
     first, cycles = 8, 8 + len(inputs) + 2
     names = ["dclk", "dsample", "dflip", "drelease", "dhold"]
     events = []
@@ -168,6 +168,21 @@ class StageGainPostTest(unittest.TestCase):
         largest = 1.96 * 0.35 - 0.99 * 0.4
         self.assertAlmostEqual(figures["freeze_ns"], -0.2 * np.log(1e-3 / largest + np.exp(-5.0)), delta=0.01)
         self.assertAlmostEqual(figures["hold_drift_mv"], 0.0, places=6)
+
+    def test_gain_is_the_fitted_slope_not_a_chord(self):
+        # a DAC step under half the input gain moves the chords, not the slope
+        figures = self.figures(input_gain=1.90, dac_gain=0.93)
+        frozen = 1 - np.exp(-5.0)
+        self.assertAlmostEqual(figures["gain"], 1.90 * frozen, places=4)
+        chord = (2 * frozen * (1.90 * 0.15 - 0.93 * 0.4) + 0.8) / 0.3
+        self.assertAlmostEqual(figures["gain_150mv"], chord, places=4)
+        self.assertGreater(figures["gain_150mv"], 2.08)
+        self.assertAlmostEqual(figures["chord_furthest"], figures["gain_50mv"], places=9)
+
+    def test_narrow_pairs_fail(self):
+        narrow = [-0.25, -0.15, -0.05, 0.05, 0.15, 0.25, 0.3]
+        with self.assertRaisesRegex(ValueError, "span"):
+            post.stage_gain(stage_gain_folder(inputs=narrow), 82e-9, narrow)
 
     def test_gain_halved_is_caught(self):
         self.assertAlmostEqual(self.figures(input_gain=0.98, dac_gain=0.495)["input_gain"], 0.98 * (1 - np.exp(-5.0)), places=4)

@@ -77,10 +77,10 @@ C {sg13g2_pr/rppd.sym} 300 -80 0 0 {name=R1 w=0.5u l=6.5u model=rppd body=VSSA s
 C {lab_pin.sym} 300 -110 0 0 {name=l200 lab=tail1}
 C {lab_pin.sym} 300 -50 0 0 {name=l201 lab=tail1r}
 T {3.5 kohm sets the pair's charge against its overdrive} 340 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RXY w=0.5u l=44u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RXY w=0.5u l=66u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l202 lab=X}
 C {lab_pin.sym} 1300 30 0 0 {name=l203 lab=Y}
-T {22.7 kohm damps the loop, no current as X and Y precharge together} 1140 60 0 0 0.2 0.2 {}
+T {33.7 kohm damps the loop and sets stage-1 gain; hot slow corners want more, cold fast ones less} 1140 60 0 0 0.2 0.2 {}
 T {second stage} 600 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPP l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -170 0 1 {name=l41 lab=OUTP}

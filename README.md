@@ -8,7 +8,8 @@ amplifier with no static bias: its outputs are precharged to VDDA and
 discharge for a self-timed interval, and the loop settles before the second
 stage freezes. Power therefore scales with the clock, and a stopped clock
 leaves only leakage. Full scale is 0.8 V peak-to-peak differential at a
-0.6 V input common mode (1 LSB = 12.5 mV).
+0.6 V input common mode (1 LSB = 12.5 mV). VREFP and VREFN are driven at
+1.0 V and 0.2 V, and their difference is the differential full scale.
 
 ```
  VINP/VINN --> [stage 1] --> [stage 2] --> [stage 3] --> [stage 4] --> [flash 2b]
@@ -22,63 +23,64 @@ leaves only leakage. Full scale is 0.8 V peak-to-peak differential at a
 All figures below come from the schematic, simulated on transistors in
 ngspice with the logic in d_cosim. No layout is drawn yet and there is no
 model yet. Each figure names the run that made it, and a row listed in
-signoff/pending is not met. The trim codes are those of `make trim`
-(13, 13, 12 and 7 for stages 1 to 4, doc/runs/trim.txt). That search ran with trapezoidal integration and a 50 ps step limit, before the benches moved to the settings of section 5.
+signoff/pending is not met. The trim codes are 13, 13, 12 and 7 for stages
+1 to 4 (doc/runs/trim.txt). Since the sampling switches became
+transmission gates no code brings the held common mode down to 0.6 V
+(doc/failures.rst, note 73), so these codes are kept.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| conversion_tt | at most 1 LSB | 1 LSB (rms 0.47 LSB) | tt | `.ci/run` on a clean clone of commit 3493bf4 (`signoff run signoff/adc.toml`, see below) |
-| monotonic_tt | 0 reversals | 0 | tt | same run |
-| conversion, monotonic | at most 1 LSB, 0 reversals | 5 LSB (rms 1.17) and 5 reversals at ss_cold; 1 LSB (rms 0.46) and none at ff_hot | ss_cold / ff_hot | same run |
-| conversion_mismatch, monotonic_mismatch | at most 1 LSB, 0 reversals | 3, 1, 1, 2 and 1 LSB (rms 0.82, 0.41, 0.56, 0.69 and 0.66) in samples 1 to 5, no reversal | tt samples | same run |
-| residue_gain | 1.92 to 2.08 | 2.063 / 1.929 / 2.084 | tt / ss_cold / ff_hot | same run, and `make record-stage-gain` (doc/runs/stage_gain_corners.txt) |
-| hold_drift | at most 12.5 mV | 0.33 / 3.86 / 0.18 mV | tt / ss_cold / ff_hot | same run |
-| stability | at most 12.5 mV | 2.40 / 0 / 3.91 mV | tt / ss_cold / ff_hot | same run |
-| stage1_noise (stretch, estimate from .noise of the sampling network) | none | 290 / 231 / 450 uV | tt / ss_cold / ff_hot | same run |
-| supply_rejection | at most 1 LSB | 0 / 0 / 1 LSB | tt / ss_cold / ff_hot | same run |
-| power | below 1 mW | 0.989 mW from VDDA; the reference pins deliver a further 0.045 mW (reference_mw) | tt | same run |
-| power_down | below 2 uA | 1.21 uA | ff_hot | same run |
-| wakeup | at most 8 cycles | 7 / 7 / 7 cycles | tt / ss_cold / ff_hot | same run |
-| startup | at most 5 cycles | 8 / 4 / 9 cycles | tt / ss_cold / ff_hot | same run |
-| wakeup_code | at most 1 LSB | 1 / 5 / 1 LSB | tt / ss_cold / ff_hot | same run |
+| conversion_tt, monotonic_tt | at most 1 LSB, 0 reversals | no figure: the ramp stops with "timestep too small" at 835.82 ns (note 76) | tt | `.ci/run` on a clean clone of commit bc1cc63 (`signoff run signoff/adc.toml`) |
+| conversion, monotonic | at most 1 LSB, 0 reversals | 1 LSB (rms 0.30) and none at ss_cold; 1 LSB (rms 0.46) and none at ff_hot | ss_cold / ff_hot | same run |
+| conversion_mismatch, monotonic_mismatch | at most 1 LSB, 0 reversals | 1 LSB in every sample (rms 0.49, 0.45, 0.56, 0.42 and 0.39), no reversal | tt samples | same run |
+| residue_gain | 1.92 to 2.08 | 2.063 / 2.022 / 2.080 | tt / ss_cold / ff_hot | same run |
+| hold_drift | at most 12.5 mV | 0.11 / 3.00 / 0.12 mV | tt / ss_cold / ff_hot | same run |
+| stability | at most 12.5 mV | 4.19 / 0 / 6.38 mV | tt / ss_cold / ff_hot | same run |
+| stage1_noise (stretch, estimate from .noise of the sampling network) | none | 313 / 308 / 460 uV | tt / ss_cold / ff_hot | same run |
+| supply_rejection | at most 1 LSB | 0 / 0 / 0 LSB | tt / ss_cold / ff_hot | same run |
+| power | below 1 mW | 1.018 mW: VDDA 0.977, VREFP 0.060, VREFN -0.018 mW | tt | same run |
+| power_down | below 2 uA | 1.50 uA, ENR low in both idle windows | ff_hot | same run |
+| wakeup | at most 8 cycles | 7 / 7 / 7 cycles, after the supply ramp, the short EN drop and the held power-down | tt / ss_cold / ff_hot | same run |
+| startup | at most 5 cycles | no figure at tt and ff_hot, where the reset level does not stay within 2 mV for 20 cycles in the run; 5 at ss_cold | tt / ss_cold / ff_hot | same run |
+| wakeup_code | at most 1 LSB | 1 / 1 / 1 LSB | tt / ss_cold / ff_hot | same run |
 | sndr, missing_codes, model_agreement | | not built | | |
 | logic_bench, logic_reset, slack_slow, slack_fast, route_violations | | not built | | |
 
-That CI run ended in SIGNOFF OPEN, exit 0, after 1,912 s, with no other
-simulation on the machine; no ngspice run in it stopped with "timestep too
-small". Every ramp, mismatch sample 1 too, ran to its end with the
-breakpoints of section 5. signoff noted that the supply bench's operating
-point converged only by ngspice's transient fallback.
+The planted fault cf_as_cs (a Cf unit of mdac_caps wired as a Cs unit,
+tests/faults/cf_as_cs.patch) was caught by residue_gain in the same run.
 
-The recorded stage_gain runs (doc/runs/stage_gain_corners.txt) also give
-the fitted input and DAC gains of residue = a Vin - b 0.4 d, an estimate
-of beta A, the freeze and first-peak times and stage 2 behind stage 1.
+The stage_gain runs of the same CI run also give the fitted input and DAC
+gains of residue = a Vin - b 0.4 d, an estimate of beta A, the freeze and
+first-peak times and stage 2 behind stage 1.
 
 | Corner | a | b | beta A | Freeze / first peak (ns) | Held common mode, stage 1 / 2 (V) | Stage-2 gain |
 |---|---|---|---|---|---|---|
-| tt | 1.946 | 0.957 | 175 | 0.99 / 0.92 | 0.587 / 0.605 | 2.017 |
-| ss_cold | 1.905 | 0.949 | 32 | 2.63 / 2.05 | 0.392 / 0.642 | 1.987 |
-| ff_hot | 1.943 | 0.948 | 98 | 0.79 / 0.68 | 0.591 / 0.605 | 2.010 |
+| tt | 1.918 | 0.947 | 53 | 1.10 / 0.89 | 0.645 / 0.633 | 2.020 |
+| ss_cold | 1.956 | 0.977 | 417 | 2.08 / 1.77 | 0.499 / 0.626 | 2.008 |
+| ff_hot | 1.909 | 0.937 | 36 | 0.83 / 0.66 | 0.633 / 0.633 | 2.016 |
 
-The DAC gain b sits 1.6, 0.4 and 2.4 % below half the input gain a at
-tt, ss_cold and ff_hot, and the chord over +-0.15 V, which adds back an ideal DAC step, is
-the one that reads furthest from 2; its cause is not found. A negative beta A
-would mean that the loop overshot before it settled. The step response at the three corners is in
-doc/step_response.png (`make record-step`, generated by
-ammonite/plot_step.py).
+The DAC gain b sits under half the input gain a because VREFP and VREFN
+droop through the bench's 50 ohm while the DAC draws its charge (note 69).
 
-The recorded design runs gave the following. The comparator thresholds
-behind the real phase_gen are within 1.5 mV of nominal at tt for the stage
-ties and about 7 mV for the flash ties, and 14.9 mV off at ff_hot for the
-odd stage ties (`make record-comparator`,
-doc/runs/comparator_threshold.txt); in the same run every input 10 mV past a
-threshold decided before the deadline at ss_cold, the latest 32 ps ahead of
-it. The sampling network settles with a worst time constant of 0.94 ns and
-an error of 20.7 mV at ss_cold, slowed by the top plate (`make
-record-settle`, doc/failures.rst note 48). `make record-threshold`
-(doc/runs/threshold.txt) puts the stage-1 input at each comparator
-threshold and 0.1 mV either side: every code is within 1 LSB of ideal at tt
-and at ss_cold.
+The recorded design runs gave the following. The deadline latch
+regenerates with a fitted time constant of 30, 34.5 and 19.4 ps at tt,
+ss_cold and ff_hot, at most 35.3 ps at the four crossings, and the input
+window that leaves an output more than 0.1 V from a rail 0.3 ns after DL is
+at most 0.51 mV (`make record-deadline`, doc/runs/deadline.txt). Every
+comparator threshold behind the real phase_gen is within 2.4 mV of nominal
+at the three corners (`make record-comparator`,
+doc/runs/comparator_threshold.txt). The ss_cold ramp alone read 1 LSB, rms
+0.40 LSB and no reversal before the sampling switches were halved, in
+25.6 minutes of CPU (`make record-ramp-time`,
+doc/runs/ramp_time_ss_cold.txt). The sampling network settles with a worst
+time constant of 0.90 ns and an error of 10.5 mV at ss_cold, slowed by the
+top plate (`make record-settle`). `make record-stress`
+(doc/runs/stress_ff_hot.txt) lists the devices whose gate oxide sees more
+than 1.32 V beyond the supply's own ringing at ff_hot. `make
+record-stages` (the stage chain) has not been run on the present circuit,
+and doc/runs/crossed_corners.txt of `make record-crossed` comes from the
+amplifier with the 22.7 kohm damping resistor and the chord gain; neither
+has been rerun since.
 
 ## 2. Blocks
 
@@ -98,9 +100,13 @@ cap_cmim or an rppd of the kit.
 | `stage`, `flash`, `adc_core`, `adc` | SPICE | One stage, the 2-bit flash, the analog core with decoupling, and the macro top with the logic in d_cosim |
 | `conv_ctrl` | SystemVerilog | Decision capture on both clock edges, alignment, addition and VALID |
 
-The reset level sits a fixed 0.63 V below VDDA, which holds the amplifier's
-gain within the residue_gain row at the three corners (doc/failures.rst,
-note 34). VALID is raised for the code of a sample taken four cycles after
+The reset level sits a fixed 0.63 V below VDDA (doc/failures.rst, note
+34). It follows the supply but not temperature, and the stage-1 gain falls
+with temperature. With the 33.7 kohm damping resistor the gain is within
+the residue_gain row at tt, ss_cold and ff_hot, and at ss, 1.08 V, 85 C
+(1.938) and tt, 85 C (1.970), but it is 2.182 at ff, 1.32 V, -40 C, where
+the ramp misses by 3 LSB with 6 reversals (note 77; signoff/crossings.toml
+holds these corners). VALID is raised for the code of a sample taken four cycles after
 EN is registered, so that the reset level has four cycles to build up from
 VSSA; with the three cycles of latency the first valid code leaves seven
 cycles after EN is registered.
@@ -112,6 +118,10 @@ d_cosim and Icarus Verilog, iverilog), the IHP SG13G2 kit under PDK_ROOT,
 Python 3 with venv, and the sign-off command `signoff`. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
 failure stands in signoff/pending.
+
+Hold EN low until VDDA is within 1.08 to 1.32 V. Only EN low clears the
+conversion logic, so a macro powered up with EN high can flag codes valid
+before a sample has passed.
 
 On a fresh machine, these two commands set up and run everything:
 
@@ -143,7 +153,7 @@ committed in doc/runs.
 | `make record-stages` | stages 1 to 4, each behind its predecessor, at tt and ss_cold, and the stage-2 common-mode transfer |
 | `make record-deadline` | regeneration time constant and input window of the deadline latch at the three corners and four crossings |
 | `make record-stress` | largest gate-source, gate-drain and gate-bulk voltage of every MOS at ff_hot |
-| `make record-crossed` | each block's shortest bench at the four crossings of process, supply, temperature and passives |
+| `make record-crossed` | each block's shortest bench at the crossings of process, supply, temperature and passives, and at the three corners of signoff/crossings.toml |
 | `make record-comparator` | comparator thresholds and deadline margins behind the real phase_gen at the three corners |
 | `make record-threshold` | stage-1 input at each comparator threshold and 0.1 mV either side, at tt and ss_cold |
 | `make record-ramp-time` | the ramp at ss_cold alone, with the CPU time of its ngspice run |
