@@ -641,4 +641,9 @@ Corners, power-down and oxide voltages
     neither built nor simulated. The damping resistor is now 33.7 kohm,
     which gives 1.938, 1.970 and 2.182 at ss_hot, tt_hot and ff_cold, and
     2.008, 2.074 and 2.002 at tt, ss_cold and ff_hot. residue_gain stays
-    open at ff_cold.
+    open at ff_cold, where the ramp misses by 3 LSB with 6 reversals. In the
+    CI run of aec64ff the ss_cold ramp, which had none on the 22.7 kohm
+    amplifier, gave 2 reversals. The codes of that run place both at the
+    stage-1 thresholds (inputs of -0.097 and +0.103 V): the fitted DAC gain
+    there is 1.033, 3.3 % over its ideal, which moves the code by about half
+    an LSB across the decision. monotonic stays open at ss_cold.

@@ -30,15 +30,17 @@ transmission gates no code brings the held common mode down to 0.6 V
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| conversion_tt, monotonic_tt | at most 1 LSB, 0 reversals | no figure: the ramp stops with "timestep too small" at 835.82 ns (note 76) | tt | `.ci/run` on a clean clone of commit bc1cc63 (`signoff run signoff/adc.toml`) |
-| conversion, monotonic | at most 1 LSB, 0 reversals | 1 LSB (rms 0.30) and none at ss_cold; 1 LSB (rms 0.46) and none at ff_hot | ss_cold / ff_hot | same run |
-| conversion_mismatch, monotonic_mismatch | at most 1 LSB, 0 reversals | 1 LSB in every sample (rms 0.49, 0.45, 0.56, 0.42 and 0.39), no reversal | tt samples | same run |
-| residue_gain | 1.92 to 2.08 | 2.063 / 2.022 / 2.080 | tt / ss_cold / ff_hot | same run |
-| hold_drift | at most 12.5 mV | 0.11 / 3.00 / 0.12 mV | tt / ss_cold / ff_hot | same run |
-| stability | at most 12.5 mV | 4.19 / 0 / 6.38 mV | tt / ss_cold / ff_hot | same run |
+| conversion_tt, monotonic_tt | at most 1 LSB, 0 reversals | 1 LSB (rms 0.46 LSB), no reversal | tt | `.ci/run` on a clean clone of commit aec64ff (`signoff run` of signoff/adc.toml and signoff/crossings.toml) |
+| conversion, monotonic | at most 1 LSB, 0 reversals | 1 LSB (rms 0.50) with 2 reversals at ss_cold, at the stage-1 thresholds; 1 LSB (rms 0.46) and none at ff_hot | ss_cold / ff_hot | same run |
+| conversion_mismatch, monotonic_mismatch | at most 1 LSB, 0 reversals | 1 LSB in every sample (rms 0.59, 0.54, 0.71, 0.55 and 0.49), no reversal | tt samples | same run |
+| residue_gain | 1.92 to 2.08 | 2.008 / 2.074 / 2.002 | tt / ss_cold / ff_hot | same run |
+| residue_gain over the full ranges (signoff/crossings.toml) | 1.92 to 2.08 | 1.938 / 1.970 / 2.182: missed at ff, 1.32 V, -40 C | ss 1.08 V 85 C / tt 85 C / ff 1.32 V -40 C | same run |
+| conversion, monotonic over the full ranges (signoff/crossings.toml) | at most 1 LSB, 0 reversals | 1 LSB (rms 0.35), none at ss, 1.08 V, 85 C; 3 LSB (rms 1.21) and 6 reversals at ff, 1.32 V, -40 C | ss_hot / ff_cold | same run |
+| hold_drift | at most 12.5 mV | 0.11 / 3.40 / 0.13 mV | tt / ss_cold / ff_hot | same run |
+| stability | at most 12.5 mV | 4.27 / 0 / 6.39 mV | tt / ss_cold / ff_hot | same run |
 | stage1_noise (stretch, estimate from .noise of the sampling network) | none | 313 / 308 / 460 uV | tt / ss_cold / ff_hot | same run |
-| supply_rejection | at most 1 LSB | 0 / 0 / 0 LSB | tt / ss_cold / ff_hot | same run |
-| power | below 1 mW | 1.018 mW: VDDA 0.977, VREFP 0.060, VREFN -0.018 mW | tt | same run |
+| supply_rejection | at most 1 LSB | 1 / 1 / 1 LSB | tt / ss_cold / ff_hot | same run |
+| power | below 1 mW | 1.022 mW: VDDA 0.980, VREFP 0.060, VREFN -0.018 mW | tt | same run |
 | power_down | below 2 uA | 1.50 uA, ENR low in both idle windows | ff_hot | same run |
 | wakeup | at most 8 cycles | 7 / 7 / 7 cycles, after the supply ramp, the short EN drop and the held power-down | tt / ss_cold / ff_hot | same run |
 | startup | at most 5 cycles | no figure at tt and ff_hot, where the reset level does not stay within 2 mV for 20 cycles in the run; 5 at ss_cold | tt / ss_cold / ff_hot | same run |
@@ -46,8 +48,13 @@ transmission gates no code brings the held common mode down to 0.6 V
 | sndr, missing_codes, model_agreement | | not built | | |
 | logic_bench, logic_reset, slack_slow, slack_fast, route_violations | | not built | | |
 
-The planted fault cf_as_cs (a Cf unit of mdac_caps wired as a Cs unit,
+The residue_gain figure is the slope of the held stage-1 residue against
+the input, fitted with the decision over +-0.35 V. The planted fault
+cf_as_cs (a Cf unit of mdac_caps wired as a Cs unit,
 tests/faults/cf_as_cs.patch) was caught by residue_gain in the same run.
+The two reversals at ss_cold sit at the stage-1 thresholds (inputs of
+-0.097 and +0.103 V), where the DAC gain b of 1.033, 3.3 % over its ideal,
+moves the code by about half an LSB across the decision (note 77).
 
 The stage_gain runs of the same CI run also give the fitted input and DAC
 gains of residue = a Vin - b 0.4 d, an estimate of beta A, the freeze and
@@ -55,12 +62,16 @@ first-peak times and stage 2 behind stage 1.
 
 | Corner | a | b | beta A | Freeze / first peak (ns) | Held common mode, stage 1 / 2 (V) | Stage-2 gain |
 |---|---|---|---|---|---|---|
-| tt | 1.918 | 0.947 | 53 | 1.10 / 0.89 | 0.645 / 0.633 | 2.020 |
-| ss_cold | 1.956 | 0.977 | 417 | 2.08 / 1.77 | 0.499 / 0.626 | 2.008 |
-| ff_hot | 1.909 | 0.937 | 36 | 0.83 / 0.66 | 0.633 / 0.633 | 2.016 |
+| tt | 2.008 | 0.991 | -53 | 1.10 / 0.89 | 0.631 / 0.628 | 2.045 |
+| ss_cold | 2.074 | 1.033 | -23 | 2.55 / 1.73 | 0.481 / 0.625 | 2.041 |
+| ff_hot | 2.002 | 0.982 | -89 | 0.87 / 0.66 | 0.617 / 0.625 | 2.036 |
 
-The DAC gain b sits under half the input gain a because VREFP and VREFN
-droop through the bench's 50 ohm while the DAC draws its charge (note 69).
+A negative beta A means that the loop froze past its ideal value, on an
+overshoot.
+
+At tt and ff_hot the DAC gain b sits under half the input gain a because
+VREFP and VREFN droop through the bench's 50 ohm while the DAC draws its
+charge (note 69).
 
 The recorded design runs gave the following. The deadline latch
 regenerates with a fitted time constant of 30, 34.5 and 19.4 ps at tt,
@@ -175,8 +186,10 @@ The benches use trapezoidal integration with a 35 ps step limit and trtol
 kept at 7 against the 1 that the logic bridges would set, on the KLU
 solver (doc/failures.rst, notes 49 to 55). The ramp starts from a power-up
 (every node at 0 V, VDDA ramped in 10 ns) instead of an operating point,
-which KLU lost in two mismatch samples, and uses abstol = 0.1 nA, without
-which Newton never converged after one odd strobe of the ff_hot ramp. Five
+which KLU lost in two mismatch samples, and uses abstol = 1 nA: at the
+default Newton never converged after one odd strobe of the ff_hot ramp, and
+at 0.1 nA the tt ramp stopped in the same way (notes 54 and 76). The
+stage_gain bench also starts from a power-up, with the same abstol. Five
 pulse sources in the ramp bench put breakpoints every 50 ps from 0.35 to
 1.3 ns after each clock edge, so that no time step crosses a comparator
 strobe, where mismatch sample 1 had stopped (notes 56 and 61).
@@ -194,14 +207,19 @@ at tt with its own 10 ps run: chord gain 2.0634 against 2.0636, fitted
 input gain 1.946 against 1.945, stage-2 gain 2.017 against 2.016, held
 common mode 0.587 against 0.586 V, hold drift 0.33 against 0.37 mV and
 supply power 0.9890 against 0.9888 mW, for 3.1 against 9.4 minutes of CPU.
+Both records ran with the earlier settings (abstol 0.1 nA in the ramp, the
+stage_gain bench from an operating point) on the amplifier with the
+22.7 kohm damping resistor, and have not been rerun since.
 
-The ramp at ss_cold took 37.9 minutes of CPU on one thread on KLU, from a
-power-up, with the breakpoints (`make record-ramp-time`,
-doc/runs/ramp_time_ss_cold.txt, 5 LSB and 5 reversals, run beside other
+The ramp at ss_cold took 25.6 minutes of CPU on one thread on KLU, from a
+power-up, with the breakpoints and abstol 0.1 nA, on the circuit before the
+sampling switches were halved (`make record-ramp-time`,
+doc/runs/ramp_time_ss_cold.txt, 1 LSB, no reversal, run beside other
 simulations), against the aim of 1,200 s; the ramp's limit in
-signoff/adc.toml is 80 minutes. The whole CI of section 1 took 1,912 s (31.9 minutes) on this
-machine's eight cores in the run of commit 3493bf4, against the aim of 30
-minutes. Its eight ramps start first, all at once, and ran 1,231 to 1,309 s
-each; two cores would need four such rounds, about 85 minutes, before the
-other benches, which leaves little of CI's two hours; this
-stands in signoff/pending as ci_time.
+signoff/adc.toml is 80 minutes. The whole CI of section 1, run of commit
+aec64ff, took 2,887 s (48 minutes) on this machine's eight cores, against
+the aim of 30 minutes: signoff/adc.toml spent 2,722 s on its rows and
+131 s on the planted fault, while signoff/crossings.toml ran beside it
+for 1,979 s. The ten ramps of the two start together; two cores would need
+five rounds of them, about 100 minutes, which leaves little of CI's two
+hours; this stands in signoff/pending as ci_time.
