@@ -382,6 +382,5 @@ below.
      - The locked corners pair slow with cold and fast with hot; stage-1
        gain missed where process, supply and temperature add up.
      - Blocks residue_gain and conversion over the full ranges
-     - Input pair 14/0.34 um and damping resistor 30 kohm; ff at -40 C
-       still open (note 77).
+     - Damping resistor 33.7 kohm; ff at -40 C still open (note 77).
      - signoff/crossings.toml in CI
