@@ -688,9 +688,12 @@ Corners, power-down and oxide voltages
     reversals at ff_cold; hold drift was 4.61 mV at ss_cold and power
     1.025 mW. The tt ramp stopped with "timestep too small" at 415.8 ns,
     0.82 ns after a falling clock edge, where the odd comparators decide
-    (notes 54 and 76), so conversion_tt had no figure. The circuit stays at
-    12/0.4 um with 33.7 kohm, where monotonic stays open at ss_cold, until
-    that stop is traced. At ff_cold the loop rings within 0.5 ns, faster
+    (notes 54 and 76), so conversion_tt had no figure. A 418 ns slice of
+    that tt ramp (make sim on a copy of the netlists) stopped at the same
+    415.824 ns with the ramp's settings, and ran through with abstol 10 nA
+    or with a 30 ps step limit; the slices saved no node waveforms, so the
+    stop is not traced yet. The circuit stays at 12/0.4 um with 33.7 kohm,
+    where monotonic stays open at ss_cold, until it is. At ff_cold the loop rings within 0.5 ns, faster
     than the damping resistor's time constant with X and Y (estimated at
     1 ns), and the second stage's tail charge runs out on an overshoot of
     about 12 % of the top-plate step; no attempt so far brings it within
