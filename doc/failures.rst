@@ -691,9 +691,15 @@ Corners, power-down and oxide voltages
     (notes 54 and 76), so conversion_tt had no figure. A 418 ns slice of
     that tt ramp (make sim on a copy of the netlists) stopped at the same
     415.824 ns with the ramp's settings, and ran through with abstol 10 nA
-    or with a 30 ps step limit; the slices saved no node waveforms, so the
-    stop is not traced yet. The circuit stays at 12/0.4 um with 33.7 kohm,
-    where monotonic stays open at ss_cold, until it is. At ff_cold the loop rings within 0.5 ns, faster
+    or with a 30 ps step limit. The same slice saving every node from
+    413 ns shows, at the stop, the odd comparators' strobes rising and
+    their tails falling at about 17 V/ns while the Cf flip boosts of
+    stages 1 and 3 rise and the flip kicks of stages 2 and 4 fall, all in
+    the same 20 ps; every node voltage at the stop lies within the range
+    that the slice had already reached (-0.16 to 1.97 V). Which device's
+    Newton iteration fails is not known yet. The
+    circuit stays at 12/0.4 um with 33.7 kohm, where monotonic stays open
+    at ss_cold, until the stop is mended. At ff_cold the loop rings within 0.5 ns, faster
     than the damping resistor's time constant with X and Y (estimated at
     1 ns), and the second stage's tail charge runs out on an overshoot of
     about 12 % of the top-plate step; no attempt so far brings it within
