@@ -650,57 +650,56 @@ Corners, power-down and oxide voltages
 
     Further attempts, in trial stage_gain runs on copies of the netlists,
     give the gain at ss_hot / tt / ff_cold / ss_cold unless named. Ideal
-    resistors in place of the rppd (a diagnosis, not a design): 15 kohm
-    gave 2.001 at ff_cold but 1.774 at tt and 1.775 at ss_cold, and 45 kohm
-    gave 1.909 at ss_hot and 1.947 at ff_hot, so no single value serves
-    both ends; an ideal 33.7 kohm holds less than the rppd (1.917 against
-    2.002 at ff_hot, held common mode 0.663 against 0.617 V), probably from
-    the rppd's capacitance on X and Y. An ideal 15 kohm and 33 fF branch
-    beside 50 kohm: 1.689 / 1.784 / 1.995 / 1.978. The first tail at
-    4.0 kohm with 45.4 kohm: 2.026 / 2.090 / 2.252 / 2.115. The trim's base
-    leg halved or doubled: every gain within 0.03. The reset level about
-    48 mV up or down by the capacitor ratio (CB 15.3 or 11.1 um): 1.927 /
-    1.988 / 2.152 / 2.075 and 1.984 / 2.066 / stopped (timestep too small)
-    / 2.072. A triode PMOS from X to Y, gate at VSSA, alone or after
-    9 kohm: 2.14 to 2.28, since X and Y fall below its threshold before the
-    freeze. A triode NMOS, gate at VDDA, 0.2/0.8 um: 2.044 / 1.998 / 2.120
-    / 2.299, too weak at ss_cold. The damping resistor at 28 kohm: 1.885 /
-    1.968 / 2.149 / 2.030, with 1 LSB and no reversal on the ss_cold ramp.
-    Probes of X, Y, both tails and the top plates then showed the
-    temperature term. The top plates' common mode follows the outputs down
-    during the amplify phase, to 0.38 V at ss_cold, where VGS is 0.35 V, so
-    the first tail sits at 0.03 to 0.06 V against 0.11 to 0.13 V at ss_hot:
-    the first stage runs on a third to a half of the current, X falls
-    slowly and the freeze comes 2.4 to 2.6 ns after release, past the first
-    peak. A shorter input pair of the same area lowers VGS: 16/0.3 um gave
-    1.994 / 2.060 / 2.210 / 2.028 (33.7 kohm), and with 28 kohm 1.946 /
-    2.025 / 2.184 / 1.965, but a held common mode of 0.36 V at ss_cold and
-    2 LSB on its ramp; 24/0.2 um fell to 1.252 at ss_cold; 8/0.6 and
-    6/0.8 um spread further (1.824 / 1.886 / 2.074 / 2.051 and 1.735 /
-    1.785 / 1.980 / 1.995). A 0.15/2.3 um triode NMOS beside 33.7 kohm with
-    the 14/0.34 um pair gave 1.966 / 2.034 / stopped (timestep too small) /
-    2.032. The pair 14/0.34 um with 30 kohm gave 1.942 / 2.018 / 2.184 /
-    2.026, and 1.984 at tt_hot and 2.022 at ff_hot; its ss_cold ramp read
-    1 LSB, rms 0.41, no reversal. In the CI run of that circuit (commit
-    b663d4c, reverted) the stage_gain rows gave the same figures; the ramps
-    read 1 LSB and no reversal at ss_cold (rms 0.41), ff_hot (0.57) and
-    ss_hot (0.35) and in the five mismatch samples, and 3 LSB with 4
-    reversals at ff_cold; hold drift was 4.61 mV at ss_cold and power
-    1.025 mW. The tt ramp stopped with "timestep too small" at 415.8 ns,
-    0.82 ns after a falling clock edge, where the odd comparators decide
-    (notes 54 and 76), so conversion_tt had no figure. A 418 ns slice of
-    that tt ramp (make sim on a copy of the netlists) stopped at the same
-    415.824 ns with the ramp's settings, and ran through with abstol 10 nA
-    or with a 30 ps step limit. The same slice saving every node from
-    413 ns shows, at the stop, the odd comparators' strobes rising and
-    their tails falling at about 17 V/ns while the Cf flip boosts of
-    stages 1 and 3 rise and the flip kicks of stages 2 and 4 fall, all in
-    the same 20 ps; every node voltage at the stop lies within the range
-    that the slice had already reached (-0.16 to 1.97 V). Which device's
-    Newton iteration fails is not known yet. The
-    circuit stays at 12/0.4 um with 33.7 kohm, where monotonic stays open
-    at ss_cold, until the stop is mended. At ff_cold the loop rings within 0.5 ns, faster
-    than the damping resistor's time constant with X and Y (estimated at
-    1 ns), and the second stage's tail charge runs out on an overshoot of
-    about 12 % of the top-plate step; no attempt so far brings it within
-    the row.
+    resistors in place of the rppd (a diagnosis, not a design): 15 kohm gave
+    2.001 at ff_cold but 1.774 at tt and 1.775 at ss_cold, and 45 kohm gave
+    1.909 at ss_hot and 1.947 at ff_hot, so no single value serves both
+    ends; an ideal 33.7 kohm holds less than the rppd (1.917 against 2.002
+    at ff_hot, held common mode 0.663 against 0.617 V), probably from the
+    rppd's capacitance on X and Y. An ideal 15 kohm and 33 fF branch beside
+    50 kohm: 1.689 / 1.784 / 1.995 / 1.978. The first tail at 4.0 kohm with
+    the damping resistor at 45.4 kohm: 2.026 / 2.090 / 2.252 / 2.115. The
+    trim's base leg halved or doubled: every gain within 0.03. The reset
+    level about 48 mV up or down by the capacitor ratio (CB 15.3 or 11.1
+    um): 1.927 / 1.988 / 2.152 / 2.075 and 1.984 / 2.066 / stopped (timestep
+    too small) / 2.072. A triode PMOS from X to Y, gate at VSSA, alone or
+    after 9 kohm: 2.14 to 2.28, since X and Y fall below its threshold
+    before the freeze. A triode NMOS, gate at VDDA, 0.2/0.8 um: 2.044 /
+    1.998 / 2.120 / 2.299, too weak at ss_cold. The damping resistor at 28
+    kohm: 1.885 / 1.968 / 2.149 / 2.030, with 1 LSB and no reversal on the
+    ss_cold ramp. Probes of X, Y, both tails and the top plates then showed
+    the temperature term. The top plates' common mode follows the outputs
+    down during the amplify phase, to 0.38 V at ss_cold, where VGS is 0.35
+    V, so the first tail sits at 0.03 to 0.06 V against 0.11 to 0.13 V at
+    ss_hot: the first stage runs on a third to a half of the current, X
+    falls slowly and the freeze comes 2.4 to 2.6 ns after release, past the
+    first peak. A shorter input pair of the same area lowers VGS: 16/0.3 um
+    gave 1.994 / 2.060 / 2.210 / 2.028 (33.7 kohm), and with 28 kohm 1.946 /
+    2.025 / 2.184 / 1.965, but a held common mode of 0.36 V at ss_cold and 2
+    LSB on its ramp; 24/0.2 um fell to 1.252 at ss_cold; 8/0.6 and 6/0.8 um
+    spread further (1.824 / 1.886 / 2.074 / 2.051 and 1.735 / 1.785 / 1.980
+    / 1.995). A 0.15/2.3 um triode NMOS beside 33.7 kohm with the 14/0.34 um
+    pair gave 1.966 / 2.034 / stopped (timestep too small) / 2.032. The pair
+    14/0.34 um with 30 kohm gave 1.942 / 2.018 / 2.184 / 2.026, and 1.984 at
+    tt_hot and 2.022 at ff_hot; its ss_cold ramp read 1 LSB, rms 0.41, no
+    reversal. In the CI run of that circuit (commit b663d4c, reverted) the
+    stage_gain rows gave the same figures; the ramps read 1 LSB and no
+    reversal at ss_cold (rms 0.41), ff_hot (0.57) and ss_hot (0.35) and in
+    the five mismatch samples, and 3 LSB with 4 reversals at ff_cold; hold
+    drift was 4.61 mV at ss_cold and power 1.025 mW. The tt ramp stopped
+    with "timestep too small" at 415.8 ns, 0.82 ns after a falling clock
+    edge, where the odd comparators decide (notes 54 and 76), so
+    conversion_tt had no figure. A 418 ns slice of that tt ramp (make sim on
+    a copy of the netlists) stopped at the same 415.824 ns with the ramp's
+    settings, and ran through with abstol 10 nA or with a 30 ps step limit.
+    The same slice saving every node from 413 ns shows, at the stop, the odd
+    comparators' strobes rising and their tails falling at about 17 V/ns
+    while the Cf flip boosts of stages 1 and 3 rise and the flip kicks of
+    stages 2 and 4 fall, all in the same 20 ps; every node voltage at the
+    stop lies within the range that the slice had already reached (-0.16 to
+    1.97 V). Which device's Newton iteration fails is not known yet. The
+    circuit stays at 12/0.4 um with 33.7 kohm, where monotonic stays open at
+    ss_cold, until the stop is mended. At ff_cold the loop rings within 0.5
+    ns, faster than the damping resistor's time constant with X and Y
+    (estimated at 1 ns), and the second stage's tail charge runs out on an
+    overshoot of about 12 % of the top-plate step; no attempt so far brings
+    it within the row.
