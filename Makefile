@@ -198,7 +198,7 @@ record-solver: all
 	  done; } 2>&1 | tee $(RUNS)/solver_tt.txt
 
 # The first 260 ns of the ramp bench at tt with its solver settings (trapezoidal,
-# 35 ps, trtol 7, KLU, abstol 1 nA, from a power-up), with Sparse, its former
+# 30 ps, trtol 7, KLU, abstol 1 nA, from a power-up), with Sparse, its former
 # solver, with gear at the trtol of 1 that the logic bridges set (an earlier
 # setting), with a 50 ps step limit, and with a 10 ps limit at trtol 1 and the
 # default abstol of 1 pA as the reference, all side by side: CPU, time points,
@@ -206,8 +206,8 @@ record-solver: all
 # (ammonite/solver.py). Each variant's deck must differ from the bench's.
 SOLVER_RAMP := bench sparse gear_trtol1 trap_50p reference
 RAMP_OPTION := .option method=trap rshunt=1e12 klu abstol=1e-9
-RAMP_BENCH  := .tran 100p 1410n 0 35p uic
-RAMP_TRAN   := .tran 100p 260n 0 35p uic
+RAMP_BENCH  := .tran 100p 1410n 0 30p uic
+RAMP_TRAN   := .tran 100p 260n 0 30p uic
 record-solver-ramp: all
 	@mkdir -p $(RUNS) $(SOLVER)
 	grep -qx '$(RAMP_OPTION)' benches/ramp.sp

@@ -41,8 +41,10 @@ vinput_p input_p_source 0 pwl(0 {input_cm-half_scale} {ramp_start} {input_cm-hal
 vinput_n input_n_source 0 pwl(0 {input_cm+half_scale} {ramp_start} {input_cm+half_scale}
 + {ramp_stop} {input_cm-half_scale})
 
-* Trapezoidal integration with a 35 ps step limit and trtol kept at 7 (the
-* logic bridges would set 1), as in the other benches, on the KLU solver.
+* Trapezoidal integration with a 30 ps step limit and trtol kept at 7 (the
+* logic bridges would set 1), on the KLU solver. The other benches take
+* 35 ps; at 35 ps the tt ramp stopped with "timestep too small" at an odd
+* strobe, and at 30 ps it runs through (doc/failures.rst, note 78).
 * The run starts from the power-up above, not from an operating point: the
 * operating-point search on KLU failed in two mismatch samples, where
 * boosted gates and dynamic latches float at DC. rshunt, which gives the
@@ -54,7 +56,7 @@ vinput_n input_n_source 0 pwl(0 {input_cm+half_scale} {ramp_start} {input_cm+hal
 * these settings with a 10 ps run.
 .option method=trap rshunt=1e12 klu abstol=1e-9
 .save v(input_p_source) v(input_n_source) v(xadc.xcore.r1p) v(xadc.xcore.r1n)
-.tran 100p 1410n 0 35p uic
+.tran 100p 1410n 0 30p uic
 
 .control
 * keep trtol at 7; the logic bridges would lower it to 1

@@ -258,12 +258,11 @@ outside CI. Each row gives the fix made here.
      - Trapezoidal integration with a 50 ps step limit ran past the old
        stops but stopped at the new comparator strobe; gear at trtol 1 ran
        through but put CI past two hours. Every whole-ADC bench now uses
-       trapezoidal integration with a 35 ps step limit and trtol 7 on KLU;
-       the ramp starts from a power-up instead of an operating point, which
-       KLU lost in two mismatch samples, and uses abstol = 0.1 nA, without
-       which the ff_hot ramp stopped at 425.57 ns (doc/failures.rst, notes
-       49 to 55). Mismatch sample 1 still stops at an odd strobe at
-       1115.78 ns (note 56); that fix is open.
+       trapezoidal integration with a 35 ps step limit (30 ps in the ramp)
+       and trtol 7 on KLU; the ramp starts from a power-up instead of an
+       operating point, which KLU lost in two mismatch samples, uses
+       abstol = 1 nA and puts breakpoints every 50 ps around the strobes
+       (doc/failures.rst, notes 49 to 56, 61, 76 and 78).
      - ``make record-solver`` (doc/runs/solver_tt.txt) and ``make
        record-solver-ramp`` (doc/runs/solver_ramp_tt.txt)
    * - C4
@@ -382,5 +381,6 @@ below.
      - The locked corners pair slow with cold and fast with hot; stage-1
        gain missed where process, supply and temperature add up.
      - Blocks residue_gain and conversion over the full ranges
-     - Damping resistor 33.7 kohm; ff at -40 C still open (note 77).
+     - Input pair 14/0.34 um and damping resistor 30 kohm (notes 77 and
+       78); ff at 1.32 V and -40 C still open.
      - signoff/crossings.toml in CI

@@ -638,8 +638,8 @@ Corners, power-down and oxide voltages
     ff_hot, and 0.65 V gave 1.552 at ss_hot: ss_hot wants a lower reset
     level and ff_cold a higher one. From the slopes of these runs, a reset
     level that falls by about 1 mV/K would move both towards 2; it is
-    neither built nor simulated. The damping resistor is now 33.7 kohm,
-    which gives 1.938, 1.970 and 2.182 at ss_hot, tt_hot and ff_cold, and
+    neither built nor simulated. The damping resistor then became 33.7 kohm,
+    which gave 1.938, 1.970 and 2.182 at ss_hot, tt_hot and ff_cold, and
     2.008, 2.074 and 2.002 at tt, ss_cold and ff_hot. residue_gain stays
     open at ff_cold, where the ramp misses by 3 LSB with 6 reversals. In the
     CI run of aec64ff the ss_cold ramp, which had none on the 22.7 kohm
@@ -696,10 +696,34 @@ Corners, power-down and oxide voltages
     while the Cf flip boosts of stages 1 and 3 rise and the flip kicks of
     stages 2 and 4 fall, all in the same 20 ps; every node voltage at the
     stop lies within the range that the slice had already reached (-0.16 to
-    1.97 V). Which device's Newton iteration fails is not known yet. The
-    circuit stays at 12/0.4 um with 33.7 kohm, where monotonic stays open at
-    ss_cold, until the stop is mended. At ff_cold the loop rings within 0.5
+    1.97 V). The circuit was kept at 12/0.4 um with 33.7 kohm, where
+    monotonic was open at ss_cold, until note 78. At ff_cold the loop rings within 0.5
     ns, faster than the damping resistor's time constant with X and Y
     (estimated at 1 ns), and the second stage's tail charge runs out on an
     overshoot of about 12 % of the top-plate step; no attempt so far brings
     it within the row.
+78. **Monotonic codes lost at ss_cold with the 33.7 kohm damping
+    resistor.** The 33.7 kohm resistor of note 77 raised each closed-loop
+    gain by about 0.1, stage 1 to 2.074 at ss_cold. At a stage-1 threshold
+    the residue then jumps by more than the 0.4 V that the logic adds back,
+    so the code steps down by a third to half an LSB as the decision
+    changes, which a ramp of two samples a code reads as a reversal (2 at
+    ss_cold, at inputs of -0.097 and +0.103 V). The cause is the fall of the
+    closed-loop gain with temperature, which a fixed damping resistor can
+    only trade between the cold and hot corners. The input pair is now
+    14/0.34 um (the same area as 12/0.4 um): its lower VGS keeps the first
+    tail conducting at -40 C, where the top plates' common mode falls to
+    about 0.4 V, and the damping resistor is 30 kohm. Trial stage_gain runs
+    gave 2.018 / 2.026 / 2.022 at tt / ss_cold / ff_hot and 1.942 / 1.984 /
+    2.184 at ss_hot / tt_hot / ff_cold, with the trim codes chosen at tt;
+    from ss_hot to ss_cold the gain now rises by 0.08 against 0.14
+    before. The same circuit had stopped the tt ramp with "timestep too
+    small" at 415.824 ns (note 77). The stop repeats in make sim of a 418 ns
+    slice: ngspice names no node or instance ("cause unrecorded") and cuts
+    the step to 4.4e-23 s before it gives up, so Newton fails at every step
+    size from the last accepted point, at an odd strobe as in notes 49, 54
+    and 76. The ramp's step limit is now 30 ps instead of 35 ps, a tighter
+    limit that eases no tolerance; the other benches keep 35 ps. With it the whole tt ramp
+    (make sim of benches/ramp.sp) read 1 LSB, rms 0.46 LSB, no reversal, in
+    26.3 minutes of CPU. ff at 1.32 V and -40 C stays open: its loop rings
+    within 0.5 ns, faster than the damping resistor acts.

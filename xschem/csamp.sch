@@ -50,13 +50,13 @@ C {lab_pin.sym} 170 -170 0 1 {name=l21 lab=Y}
 C {lab_pin.sym} 130 -200 0 0 {name=l22 lab=ampd}
 C {lab_pin.sym} 170 -230 0 1 {name=l23 lab=VDDA}
 C {lab_pin.sym} 170 -200 0 1 {name=l24 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=M1 l=0.4u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=M1 l=0.34u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 1 {name=l25 lab=X}
 C {lab_pin.sym} -20 -50 0 0 {name=l26 lab=INP}
 C {lab_pin.sym} 20 -20 0 1 {name=l27 lab=tail1}
 C {lab_pin.sym} 20 -50 0 1 {name=l28 lab=VSSA}
-T {4.8 um2 for offset, wide for gm/Id near weak inversion} 40 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 -50 0 0 {name=M2 l=0.4u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4.8 um2 for offset, wide for gm/Id near weak inversion; L 0.34 um keeps VGS low enough that the tail still conducts at -40 C} 40 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -50 0 0 {name=M2 l=0.34u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 -80 0 1 {name=l29 lab=Y}
 C {lab_pin.sym} 130 -50 0 0 {name=l30 lab=INN}
 C {lab_pin.sym} 170 -20 0 1 {name=l31 lab=tail1}
@@ -77,10 +77,10 @@ C {sg13g2_pr/rppd.sym} 300 -80 0 0 {name=R1 w=0.5u l=6.5u model=rppd body=VSSA s
 C {lab_pin.sym} 300 -110 0 0 {name=l200 lab=tail1}
 C {lab_pin.sym} 300 -50 0 0 {name=l201 lab=tail1r}
 T {3.5 kohm sets the pair's charge against its overdrive} 340 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RXY w=0.5u l=66u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RXY w=0.5u l=58.8u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l202 lab=X}
 C {lab_pin.sym} 1300 30 0 0 {name=l203 lab=Y}
-T {33.7 kohm damps the loop and sets stage-1 gain; hot slow corners want more, cold fast ones less} 1140 60 0 0 0.2 0.2 {}
+T {30 kohm damps the loop and sets stage-1 gain; too slow to damp the 0.5 ns ring at ff, 1.32 V, -40 C} 1140 60 0 0 0.2 0.2 {}
 T {second stage} 600 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPP l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -170 0 1 {name=l41 lab=OUTP}

@@ -113,11 +113,13 @@ cap_cmim or an rppd of the kit.
 
 The reset level sits a fixed 0.63 V below VDDA (doc/failures.rst, note
 34). It follows the supply but not temperature, and the stage-1 gain falls
-with temperature. With the 33.7 kohm damping resistor the gain is within
-the residue_gain row at tt, ss_cold and ff_hot, and at ss, 1.08 V, 85 C
-(1.938) and tt, 85 C (1.970), but it is 2.182 at ff, 1.32 V, -40 C, where
-the ramp misses by 3 LSB with 6 reversals (note 77; signoff/crossings.toml
-holds these corners). VALID is raised for the code of a sample taken four cycles after
+with temperature. The input pair of csamp is 14/0.34 um, whose low VGS
+keeps the first tail conducting at -40 C, and the damping resistor is
+30 kohm. The gain is within the residue_gain row at tt, ss_cold and
+ff_hot, and at ss, 1.08 V, 85 C (1.942) and tt, 85 C (1.984), but it is
+2.184 at ff, 1.32 V, -40 C, where the ramp misses by 3 LSB with 4
+reversals (notes 77 and 78; signoff/crossings.toml holds these corners).
+VALID is raised for the code of a sample taken four cycles after
 EN is registered, so that the reset level has four cycles to build up from
 VSSA; with the three cycles of latency the first valid code leaves seven
 cycles after EN is registered.
@@ -182,9 +184,10 @@ in doc/failures.rst with its cause and fix.
 
 Every whole-ADC bench is a transient of the full macro on one ngspice
 thread, and signoff runs as many of them at once as the machine has cores.
-The benches use trapezoidal integration with a 35 ps step limit and trtol
-kept at 7 against the 1 that the logic bridges would set, on the KLU
-solver (doc/failures.rst, notes 49 to 55). The ramp starts from a power-up
+The benches use trapezoidal integration with a 35 ps step limit (30 ps in
+the ramp, which stopped at an odd strobe at 35 ps, note 78) and trtol kept
+at 7 against the 1 that the logic bridges would set, on the KLU solver
+(doc/failures.rst, notes 49 to 55). The ramp starts from a power-up
 (every node at 0 V, VDDA ramped in 10 ns) instead of an operating point,
 which KLU lost in two mismatch samples, and uses abstol = 1 nA: at the
 default Newton never converged after one odd strobe of the ff_hot ramp, and
@@ -207,9 +210,10 @@ at tt with its own 10 ps run: chord gain 2.0634 against 2.0636, fitted
 input gain 1.946 against 1.945, stage-2 gain 2.017 against 2.016, held
 common mode 0.587 against 0.586 V, hold drift 0.33 against 0.37 mV and
 supply power 0.9890 against 0.9888 mW, for 3.1 against 9.4 minutes of CPU.
-Both records ran with the earlier settings (abstol 0.1 nA in the ramp, the
-stage_gain bench from an operating point) on the amplifier with the
-22.7 kohm damping resistor, and have not been rerun since.
+Both records ran with the earlier settings (abstol 0.1 nA and a 35 ps
+step limit in the ramp, the stage_gain bench from an operating point) on
+the amplifier with the 22.7 kohm damping resistor, and have not been rerun
+since.
 
 The ramp at ss_cold took 25.6 minutes of CPU on one thread on KLU, from a
 power-up, with the breakpoints and abstol 0.1 nA, on the circuit before the
