@@ -725,5 +725,11 @@ Corners, power-down and oxide voltages
     and 76. The ramp's step limit is now 30 ps instead of 35 ps, a tighter
     limit that eases no tolerance; the other benches keep 35 ps. With it the whole tt ramp
     (make sim of benches/ramp.sp) read 1 LSB, rms 0.46 LSB, no reversal, in
-    26.3 minutes of CPU. ff at 1.32 V and -40 C stays open: its loop rings
-    within 0.5 ns, faster than the damping resistor acts.
+    26.3 minutes of CPU. In the CI run of 30e588c every ramp ran through:
+    1 LSB and no reversal at tt, ss_cold (rms 0.41 LSB), ff_hot, ss_hot and
+    in the five mismatch samples, and 3 LSB with 4 reversals at ff_cold
+    (5 to 6 before); residue_gain read 2.018 / 2.026 / 2.022 and 1.942 /
+    1.984 / 2.184, hold drift 4.61 mV at ss_cold, power 1.025 mW. The
+    stage-1 held common mode at ss_cold is 0.425 V, against 0.481 V
+    before. ff at 1.32 V and -40 C stays open: its loop rings within
+    0.5 ns, faster than the damping resistor acts.

@@ -30,17 +30,17 @@ transmission gates no code brings the held common mode down to 0.6 V
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| conversion_tt, monotonic_tt | at most 1 LSB, 0 reversals | 1 LSB (rms 0.46 LSB), no reversal | tt | `.ci/run` on a clean clone of commit aec64ff (`signoff run` of signoff/adc.toml and signoff/crossings.toml) |
-| conversion, monotonic | at most 1 LSB, 0 reversals | 1 LSB (rms 0.50) with 2 reversals at ss_cold, at the stage-1 thresholds; 1 LSB (rms 0.46) and none at ff_hot | ss_cold / ff_hot | same run |
-| conversion_mismatch, monotonic_mismatch | at most 1 LSB, 0 reversals | 1 LSB in every sample (rms 0.59, 0.54, 0.71, 0.55 and 0.49), no reversal | tt samples | same run |
-| residue_gain | 1.92 to 2.08 | 2.008 / 2.074 / 2.002 | tt / ss_cold / ff_hot | same run |
-| residue_gain over the full ranges (signoff/crossings.toml) | 1.92 to 2.08 | 1.938 / 1.970 / 2.182: missed at ff, 1.32 V, -40 C | ss 1.08 V 85 C / tt 85 C / ff 1.32 V -40 C | same run |
-| conversion, monotonic over the full ranges (signoff/crossings.toml) | at most 1 LSB, 0 reversals | 1 LSB (rms 0.35), none at ss, 1.08 V, 85 C; 3 LSB (rms 1.21) and 6 reversals at ff, 1.32 V, -40 C | ss_hot / ff_cold | same run |
-| hold_drift | at most 12.5 mV | 0.11 / 3.40 / 0.13 mV | tt / ss_cold / ff_hot | same run |
-| stability | at most 12.5 mV | 4.27 / 0 / 6.39 mV | tt / ss_cold / ff_hot | same run |
+| conversion_tt, monotonic_tt | at most 1 LSB, 0 reversals | 1 LSB (rms 0.46 LSB), no reversal | tt | `.ci/run` on a clean clone of commit 30e588c (`signoff run` of signoff/adc.toml and signoff/crossings.toml) |
+| conversion, monotonic | at most 1 LSB, 0 reversals | 1 LSB and no reversal at both, rms 0.41 / 0.56 LSB | ss_cold / ff_hot | same run |
+| conversion_mismatch, monotonic_mismatch | at most 1 LSB, 0 reversals | 1 LSB in every sample (rms 0.58, 0.55, 0.71, 0.57 and 0.54), no reversal | tt samples | same run |
+| residue_gain | 1.92 to 2.08 | 2.018 / 2.026 / 2.022 | tt / ss_cold / ff_hot | same run |
+| residue_gain over the full ranges (signoff/crossings.toml) | 1.92 to 2.08 | 1.942 / 1.984 / 2.184: missed at ff, 1.32 V, -40 C | ss 1.08 V 85 C / tt 85 C / ff 1.32 V -40 C | same run |
+| conversion, monotonic over the full ranges (signoff/crossings.toml) | at most 1 LSB, 0 reversals | 1 LSB (rms 0.35), none at ss, 1.08 V, 85 C; 3 LSB (rms 1.15) and 4 reversals at ff, 1.32 V, -40 C | ss_hot / ff_cold | same run |
+| hold_drift | at most 12.5 mV | 0.11 / 4.61 / 0.13 mV | tt / ss_cold / ff_hot | same run |
+| stability | at most 12.5 mV | 4.48 / 0 / 7.43 mV | tt / ss_cold / ff_hot | same run |
 | stage1_noise (stretch, estimate from .noise of the sampling network) | none | 313 / 308 / 460 uV | tt / ss_cold / ff_hot | same run |
-| supply_rejection | at most 1 LSB | 1 / 1 / 1 LSB | tt / ss_cold / ff_hot | same run |
-| power | below 1 mW | 1.022 mW: VDDA 0.980, VREFP 0.060, VREFN -0.018 mW | tt | same run |
+| supply_rejection | at most 1 LSB | 1 / 0 / 0 LSB | tt / ss_cold / ff_hot | same run |
+| power | below 1 mW | 1.025 mW: VDDA 0.983, VREFP 0.060, VREFN -0.018 mW | tt | same run |
 | power_down | below 2 uA | 1.50 uA, ENR low in both idle windows | ff_hot | same run |
 | wakeup | at most 8 cycles | 7 / 7 / 7 cycles, after the supply ramp, the short EN drop and the held power-down | tt / ss_cold / ff_hot | same run |
 | startup | at most 5 cycles | no figure at tt and ff_hot, where the reset level does not stay within 2 mV for 20 cycles in the run; 5 at ss_cold | tt / ss_cold / ff_hot | same run |
@@ -52,9 +52,6 @@ The residue_gain figure is the slope of the held stage-1 residue against
 the input, fitted with the decision over +-0.35 V. The planted fault
 cf_as_cs (a Cf unit of mdac_caps wired as a Cs unit,
 tests/faults/cf_as_cs.patch) was caught by residue_gain in the same run.
-The two reversals at ss_cold sit at the stage-1 thresholds (inputs of
--0.097 and +0.103 V), where the DAC gain b of 1.033, 3.3 % over its ideal,
-moves the code by about half an LSB across the decision (note 77).
 
 The stage_gain runs of the same CI run also give the fitted input and DAC
 gains of residue = a Vin - b 0.4 d, an estimate of beta A, the freeze and
@@ -62,9 +59,9 @@ first-peak times and stage 2 behind stage 1.
 
 | Corner | a | b | beta A | Freeze / first peak (ns) | Held common mode, stage 1 / 2 (V) | Stage-2 gain |
 |---|---|---|---|---|---|---|
-| tt | 2.008 | 0.991 | -53 | 1.10 / 0.89 | 0.631 / 0.628 | 2.045 |
-| ss_cold | 2.074 | 1.033 | -23 | 2.55 / 1.73 | 0.481 / 0.625 | 2.041 |
-| ff_hot | 2.002 | 0.982 | -89 | 0.87 / 0.66 | 0.617 / 0.625 | 2.036 |
+| tt | 2.018 | 0.996 | -45 | 1.13 / 0.89 | 0.617 / 0.625 | 2.043 |
+| ss_cold | 2.026 | 1.009 | -47 | 2.72 / 1.84 | 0.425 / 0.643 | 2.027 |
+| ff_hot | 2.022 | 0.993 | -53 | 0.83 / 0.66 | 0.614 / 0.623 | 2.040 |
 
 A negative beta A means that the loop froze past its ideal value, on an
 overshoot.
@@ -220,10 +217,13 @@ power-up, with the breakpoints and abstol 0.1 nA, on the circuit before the
 sampling switches were halved (`make record-ramp-time`,
 doc/runs/ramp_time_ss_cold.txt, 1 LSB, no reversal, run beside other
 simulations), against the aim of 1,200 s; the ramp's limit in
-signoff/adc.toml is 80 minutes. The whole CI of section 1, run of commit
-aec64ff, took 2,887 s (48 minutes) on this machine's eight cores, against
-the aim of 30 minutes: signoff/adc.toml spent 2,722 s on its rows and
-131 s on the planted fault, while signoff/crossings.toml ran beside it
-for 1,979 s. The ten ramps of the two start together; two cores would need
-five rounds of them, about 100 minutes, which leaves little of CI's two
-hours; this stands in signoff/pending as ci_time.
+signoff/adc.toml is 80 minutes. The tt ramp of the present circuit with
+the 30 ps step limit took 26.3 minutes of CPU alone (make sim, note 78).
+The whole CI of section 1, run of commit 30e588c, took about 3,600 s
+(60 minutes) on this machine's eight cores, against the aim of 30 minutes:
+signoff/adc.toml spent 3,420 s on its rows and 142 s on the planted fault,
+while signoff/crossings.toml ran beside it for 2,690 s. The ten ramps of
+the two start together and each took 43 to 45 minutes of wall time beside
+the others; two cores would need five rounds of about 26 minutes each,
+over two hours with the other benches, so CI would not finish within its
+two hours on such a machine; this stands in signoff/pending as ci_time.
