@@ -702,34 +702,34 @@ Corners, power-down and oxide voltages
     (estimated at 1 ns), and the second stage's tail charge runs out on an
     overshoot of about 12 % of the top-plate step; no attempt so far brings
     it within the row.
-78. **Monotonic codes lost at ss_cold with the 33.7 kohm damping
-    resistor.** The 33.7 kohm resistor of note 77 raised each closed-loop
-    gain by about 0.1, stage 1 to 2.074 at ss_cold. At a stage-1 threshold
-    the residue then jumps by more than the 0.4 V that the logic adds back,
-    so the code steps down by a third to half an LSB as the decision
-    changes, which a ramp of two samples a code reads as a reversal (2 at
-    ss_cold, at inputs of -0.097 and +0.103 V). The cause is the fall of the
-    closed-loop gain with temperature, which a fixed damping resistor can
-    only trade between the cold and hot corners. The input pair is now
-    14/0.34 um (the same area as 12/0.4 um): its lower VGS keeps the first
-    tail conducting at -40 C, where the top plates' common mode falls to
-    about 0.4 V, and the damping resistor is 30 kohm. Trial stage_gain runs
-    gave 2.018 / 2.026 / 2.022 at tt / ss_cold / ff_hot and 1.942 / 1.984 /
-    2.184 at ss_hot / tt_hot / ff_cold, with the trim codes chosen at tt;
-    from ss_hot to ss_cold the gain now rises by 0.08 against 0.14
-    before. The same circuit had stopped the tt ramp with "timestep too
-    small" at 415.824 ns (note 77). The stop repeats in make sim of a 418 ns
-    slice: ngspice names no node or instance ("cause unrecorded") and cuts
-    the step to 4.4e-23 s before it gives up, so Newton fails at every step
-    size from the last accepted point, at an odd strobe as in notes 49, 54
-    and 76. The ramp's step limit is now 30 ps instead of 35 ps, a tighter
-    limit that eases no tolerance; the other benches keep 35 ps. With it the whole tt ramp
-    (make sim of benches/ramp.sp) read 1 LSB, rms 0.46 LSB, no reversal, in
-    26.3 minutes of CPU. In the CI run of 30e588c every ramp ran through:
-    1 LSB and no reversal at tt, ss_cold (rms 0.41 LSB), ff_hot, ss_hot and
-    in the five mismatch samples, and 3 LSB with 4 reversals at ff_cold
-    (5 to 6 before); residue_gain read 2.018 / 2.026 / 2.022 and 1.942 /
-    1.984 / 2.184, hold drift 4.61 mV at ss_cold, power 1.025 mW. The
-    stage-1 held common mode at ss_cold is 0.425 V, against 0.481 V
-    before. ff at 1.32 V and -40 C stays open: its loop rings within
+78. **Monotonic codes lost at ss_cold with the 33.7 kohm damping resistor.**
+    The 33.7 kohm resistor of note 77 raised each closed-loop gain by about
+    0.1, stage 1 to 2.074 at ss_cold. At a stage-1 threshold the residue
+    then jumps by more than the 0.4 V that the logic adds back, so the code
+    steps down by a third to half an LSB as the decision changes, which a
+    ramp of two samples a code reads as a reversal (2 at ss_cold, at inputs
+    of -0.097 and +0.103 V). The cause is the fall of the closed-loop gain
+    with temperature, which a fixed damping resistor can only trade between
+    the cold and hot corners. The input pair is now 14/0.34 um (the same
+    area as 12/0.4 um): its lower VGS keeps the first tail conducting at -40
+    C, where the top plates' common mode falls to about 0.4 V, and the
+    damping resistor is 30 kohm. Trial stage_gain runs gave 2.018 / 2.026 /
+    2.022 at tt / ss_cold / ff_hot and 1.942 / 1.984 / 2.184 at ss_hot /
+    tt_hot / ff_cold, with the trim codes chosen at tt; from ss_hot to
+    ss_cold the gain now rises by 0.08 against 0.14 before. The same circuit
+    had stopped the tt ramp with "timestep too small" at 415.824 ns (note
+    77). The stop repeats in make sim of a 418 ns slice: ngspice names no
+    node or instance ("cause unrecorded") and cuts the step to 4.4e-23 s
+    before it gives up, so Newton failed at each shorter step that it tried
+    from the last accepted point, at an odd strobe as in notes 49, 54 and
+    76. The ramp's step limit is now 30 ps instead of 35 ps, a tighter limit
+    that eases no tolerance; the other benches keep 35 ps. With it the whole
+    tt ramp (make sim of benches/ramp.sp) read 1 LSB, rms 0.46 LSB, no
+    reversal, in 26.3 minutes of CPU. In the CI run of 30e588c every ramp
+    ran through: 1 LSB and no reversal at tt, ss_cold (rms 0.41 LSB),
+    ff_hot, ss_hot and in the five mismatch samples, and 3 LSB with 4
+    reversals at ff_cold (5 to 6 before); residue_gain read 2.018 / 2.026 /
+    2.022 and 1.942 / 1.984 / 2.184, hold drift 4.61 mV at ss_cold, power
+    1.025 mW. The stage-1 held common mode at ss_cold is 0.425 V, against
+    0.481 V before. ff at 1.32 V and -40 C stays open: its loop rings within
     0.5 ns, faster than the damping resistor acts.
