@@ -697,11 +697,11 @@ Corners, power-down and oxide voltages
     stages 2 and 4 fall, all in the same 20 ps; every node voltage at the
     stop lies within the range that the slice had already reached (-0.16 to
     1.97 V). The circuit was kept at 12/0.4 um with 33.7 kohm, where
-    monotonic was open at ss_cold, until note 78. At ff_cold the loop rings within 0.5
-    ns, faster than the damping resistor's time constant with X and Y
-    (estimated at 1 ns), and the second stage's tail charge runs out on an
-    overshoot of about 12 % of the top-plate step; no attempt so far brings
-    it within the row.
+    monotonic was open at ss_cold, until note 78. At ff_cold the loop
+    rings within 0.5 ns, faster than the damping resistor's time constant
+    with X and Y (estimated at 1 ns), and the second stage's tail charge
+    runs out on an overshoot of about 12 % of the top-plate step; no
+    attempt so far brings it within the row.
 78. **Monotonic codes lost at ss_cold with the 33.7 kohm damping resistor.**
     The 33.7 kohm resistor of note 77 raised each closed-loop gain by about
     0.1, stage 1 to 2.074 at ss_cold. At a stage-1 threshold the residue
