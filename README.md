@@ -24,9 +24,12 @@ All figures below come from the schematic, simulated on transistors in
 ngspice with the logic in d_cosim. No layout is drawn yet and there is no
 model yet. Each figure names the run that made it, and a row listed in
 signoff/pending is not met. The trim codes are 13, 13, 12 and 7 for stages
-1 to 4 (doc/runs/trim.txt). Since the sampling switches became
-transmission gates no code brings the held common mode down to 0.6 V
-(doc/failures.rst, note 73), so these codes are kept.
+1 to 4, from the search at tt of doc/runs/trim.txt. After the sampling
+switches became transmission gates no code brought the held common mode
+down to 0.6 V (doc/failures.rst, note 73), so these codes were kept; the
+search has not been rerun on the present input pair, with which the
+stage-1 held common mode is 0.617 V at tt (trim_range in
+signoff/pending).
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
